@@ -1,0 +1,65 @@
+# ------------------------------------------------------------------------------
+# Makefile: build and check maize-tank
+# ------------------------------------------------------------------------------
+
+PDK_ROOT  ?= /opt/pdk
+XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BLOCKS    := vco_core vco_buf amp_det wake_ctrl
+CONFIG    := signoff/maize_tank.toml
+BUILD     := build
+
+NETLISTS  := $(BLOCKS:%=$(BUILD)/xschem/%.spice)
+REGEN     := $(BLOCKS:%=$(BUILD)/schgen/%.sch)
+
+.PHONY: all netlists schematics check-schematics tcltest test sim-typ clean
+
+# ---- whole circuit at typical ----
+all: netlists
+	signoff sim $(CONFIG) wake --corner typ
+
+# ---- xschem sources ----
+# The committed schematics are written from xschem/src by schgen; regenerate
+# them with 'make schematics' after editing a source.
+schematics: $(BLOCKS:%=xschem/%.sch)
+
+xschem/%.sch: xschem/src/%.tcl scripts/schgen.tcl
+	tclsh scripts/schgen.tcl $< $@
+
+$(BUILD)/schgen/%.sch: xschem/src/%.tcl scripts/schgen.tcl
+	@mkdir -p $(dir $@)
+	tclsh scripts/schgen.tcl $< $@
+
+check-schematics: $(REGEN)
+	@for b in $(BLOCKS); do \
+	  cmp -s xschem/$$b.sch $(BUILD)/schgen/$$b.sch || { echo "xschem/$$b.sch differs from its source: run make schematics"; exit 1; }; \
+	done; echo "schematics match their sources"
+
+# ---- netlists ----
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(dir $@)) -N $(notdir $@) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+# ---- tests ----
+tcltest:
+	tclsh tests/all.tcl
+
+# ---- CI: everything from source, then sign-off on each configuration ----
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: netlists check-schematics
+	tclsh tests/all.tcl
+	@status=0; for c in $(CONFIGS); do \
+	  echo "==== signoff run $$c"; \
+	  signoff run $$c || status=1; \
+	done; \
+	echo "==== signoff/pending (not met or not built yet)"; \
+	cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

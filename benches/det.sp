@@ -1,0 +1,120 @@
+* ------------------------------------------------------------------------------
+* det.sp: ready threshold over an amplitude staircase
+* ------------------------------------------------------------------------------
+* Buffer, detector and wake logic with EN held high. The tank nodes are driven
+* by a 2.44 GHz differential sinusoid through 200 ohm a side (400 ohm across,
+* about the tank's parallel resistance) at the tank common mode. Its amplitude
+* climbs a geometric staircase, steps to full input, and comes back down.
+*
+* Detector time constant: hold capacitor over follower transconductance in weak
+* inversion, 0.5 pF x 35 mV / 64 uA = 0.27 ns. Each step dwells 2.5 ns (over 9
+* time constants) and is judged over its last 0.8 ns. Steps are 3.5% apart, so
+* each trip is read to within one step above it.
+
+.include $ROOT/spice/fixtures.spice
+
+* ---- staircase ----
+.param vcm    = {vdd-0.55}
+.param alo    = 0.2
+.param ratio  = 1.035
+.param nstep  = 26
+.param afull  = 0.7
+.param dwell  = 2.5n
+.param tstart = 3n
+.csparam nstep  = {nstep}
+.csparam dwell  = {dwell}
+.csparam tstart = {tstart}
+
+* ---- supplies and bench parts ----
+VDD    vdd    0 {vdd}
+VBENCH vbench 0 {vdd}
+XIREF  nbias  vbench iref_src
+* copy of the core's reference diode, the source of NBIAS
+XMREF  nbias  nbias 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+VENIN  enin   0 {vdd}
+XEN    enin   en vbench 0 en_drv
+XLOAD  ready  vbench 0 ready_load
+
+* ---- tank drive ----
+* step index k, staircase index j = k going up and 2*nstep-1-k coming down;
+* the top step (j = nstep-1) is full input
+BAMP amp 0 V={ (time < tstart) ? alo :
++  ( (floor((time-tstart)/dwell) < nstep ? floor((time-tstart)/dwell) : 2*nstep-1-floor((time-tstart)/dwell)) >= nstep-1 ? afull :
++    alo*pow(ratio, max(floor((time-tstart)/dwell) < nstep ? floor((time-tstart)/dwell) : 2*nstep-1-floor((time-tstart)/dwell), 0)) ) }
+* the amplitude control is smoothed over 100 ps so each step has a real edge
+RAMP amp  ampf 1k
+CAMP ampf 0    0.1p
+BSP  srcp 0 V={vcm + v(ampf)/2*sin(2*pi*2.44e9*time)}
+BSN  srcn 0 V={vcm - v(ampf)/2*sin(2*pi*2.44e9*time)}
+RSP  srcp tankp 200
+RSN  srcn tankn 200
+
+* ---- circuit under test ----
+XBUF vdd 0 tankp tankn outp outn nbias bias_en bias_en_b vco_buf
+XDIV outp outn vbench 0 div_load
+XDET vdd 0 outp outn nbias det_en det_en_b amp_ok amp_det
+XCTL vdd 0 en amp_ok ready pre pre_b bias_en bias_en_b det_en det_en_b wake_ctrl
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(ready) v(vdd)
+let tstop = tstart + 2*nstep*dwell
+tran 20p $&tstop
+let vd    = v(outp) - v(outn)
+let vhalf = 0.5 * v(vdd)[0]
+
+* ---- judge each step over its last 0.8 ns ----
+* masks over the saved points, so no measure can keep a stale value
+let ok        = 1
+let low_mv    = 1e9
+let rise_mv   = -1
+let fall_mv   = -1
+let full_mv   = -1
+let high_seen = 0
+let k = 0
+while k < 2*nstep
+  let t1 = tstart + (k+1)*dwell - 0.8n
+  let t2 = tstart + (k+1)*dwell
+  let win = (time ge t1) and (time le t2)
+  if vecmax(win) < 1
+    let ok = 0
+  end
+  let hi  = vecmax(vd*win - 10*(1 - win))
+  let lo  = vecmin(vd*win + 10*(1 - win))
+  let rdy = vecmax(v(ready)*win - 10*(1 - win))
+  let amp_mv = 1000*(hi - lo)/2
+  if k = nstep - 1
+    let full_mv = amp_mv
+  end
+  if rdy > vhalf
+    let high_seen = 1
+    if amp_mv < low_mv
+      let low_mv = amp_mv
+    end
+    if k < nstep
+      if rise_mv < 0
+        let rise_mv = amp_mv
+      end
+    else
+      let fall_mv = amp_mv
+    end
+  end
+  let k = k + 1
+end
+
+* ---- figures ----
+* nothing is printed when a window was empty or READY never rose
+if ok = 1
+  if high_seen = 1
+    let ready_low_mv  = low_mv
+    let trip_rise_mv  = rise_mv
+    let trip_fall_mv  = fall_mv
+    let amp_full_mv   = full_mv
+    echo "ready_low_mv = $&ready_low_mv"
+    echo "trip_rise_mv = $&trip_rise_mv"
+    echo "trip_fall_mv = $&trip_fall_mv"
+    echo "amp_full_mv = $&amp_full_mv"
+  end
+end
+.endc
+.end

@@ -1,0 +1,74 @@
+push: supply pushing at 2.44 GHz
+* ------------------------------------------------------------------------------
+* push.sp: frequency change with the core supply, VDD +- 30 mV
+* ------------------------------------------------------------------------------
+* Two transients at VCTRL 0.6 V (2.44 GHz at typical), the supply 30 mV above and below its corner
+* value; the bench fixtures stay on VBENCH. Both read after PRE falls, as in
+* the tune bench, so the numerical dispersion of the step cancels.
+
+.include $ROOT/spice/fixtures.spice
+
+* ---- supplies and reference ----
+VBENCH  vbench  0  {vdd}
+EBASE   vbase   0  vbench 0 1
+VSTEP   vdd     vbase  0
+xiref   iref    vbench  iref_src
+
+* ---- enable and precharge from kit buffers ----
+EEN     en_in   0  vbench 0 1
+EENB    enb_in  0  vbench 0 0
+VPRE    pre_ctl 0  pwl(0 1 40n 1 40.05n 0)
+EPRE    pre_in  0  vol = 'v(pre_ctl) * v(vbench)'
+xdrv1   bias_en   en_in   vbench 0 sg13g2_buf_2
+xdrv2   bias_en_b enb_in  vbench 0 sg13g2_buf_2
+xdrv3   pre       pre_in  vbench 0 sg13g2_buf_2
+xdrv4   pre_b     pre     vbench 0 sg13g2_inv_1
+
+* ---- control voltage through the loop filter ----
+VCTL    vsrc    0  0.6
+xlf     vctrl   vsrc  loop_filter
+
+* ---- core, tank inductor, buffer and divider ----
+xcore   vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b vco_core
+xtank   tankp tankn tank_l
+xbuf    vdd 0 tankp tankn outp outn nbias bias_en bias_en_b vco_buf
+xdiv    outp outn vbench 0 div_load
+
+* ---- start-up kick: 10 fC into the tank ----
+IKICK   tankn   tankp  pulse(0 50u 0.1n 20p 20p 0.18n 1)
+
+.control
+set num_threads=1
+save v(tankp) v(tankn)
+set found = 0
+foreach supply_step 0.03 -0.03
+  alter VSTEP dc = $supply_step
+  tran 4p 52n 0 4p
+  let vd = v(tankp) - v(tankn)
+  let periods15 = 0
+  meas tran periods15 trig vd val=0 td=44n rise=1 targ vd val=0 td=44n rise=16
+  if periods15 > 0
+    let f_mhz = 15 / periods15 / 1e6
+    echo "point step=$supply_step f_mhz=$&f_mhz"
+    * kept as kHz above 2 GHz, since a variable holds six digits
+    let f_khz = (f_mhz - 2000) * 1000
+    if $supply_step = 0.03
+      set f_up = $&f_khz
+    else
+      set f_down = $&f_khz
+    end
+    let found_now = $found + 1
+    set found = $&found_now
+  else
+    echo "point step=$supply_step: no oscillation measured"
+  end
+  destroy all
+end
+if $found = 2
+  let mhz_per_v = abs($f_up - $f_down) / 1000 / 0.06
+  echo "mhz_per_v = $&mhz_per_v"
+else
+  echo "push: only $found of 2 supplies oscillated, no figure"
+end
+.endc
+.end

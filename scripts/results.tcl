@@ -1,0 +1,109 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# results.tcl: results table from a sign-off run
+# ------------------------------------------------------------------------------
+# Usage: tclsh scripts/results.tcl VALUES.csv LIMITS.toml [CONFIG.toml ...]
+# Prints a Markdown table with one line per row of the specification and of
+# the project: the worst value over every run, the run that gave it and
+# whether the limit is met there.
+
+source [file join [file dirname [info script]] measure.tcl]
+package require csv
+
+# ---- rows from the configuration files ----
+# Only the keys of [[spec]] tables that the table needs are read.
+proc read_rows {paths} {
+    set rows {}
+    foreach path $paths {
+        set handle [open $path r]
+        set text [read $handle]
+        close $handle
+        set current {}
+        foreach line [split $text \n] {
+            set line [string trim $line]
+            if {[string match {\[*} $line]} {
+                if {$current ne {}} { lappend rows $current }
+                set current [expr {$line eq {[[spec]]} ? [dict create] : {}}]
+                continue
+            }
+            if {$current eq {} || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} continue
+            if {$key ni {name figure min max unit stretch}} continue
+            dict set current $key [string trim $value {"}]
+        }
+        if {$current ne {}} { lappend rows $current }
+    }
+    foreach row $rows {
+        foreach key {name figure} {
+            if {![dict exists $row $key]} { error "a \[\[spec\]\] row has no $key" }
+        }
+    }
+    return $rows
+}
+
+proc read_values {path} {
+    if {![file exists $path]} { error "values file $path is missing" }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: unexpected header '[lindex $lines 0]'"
+    }
+    set values {}
+    foreach line [lrange $lines 1 end] {
+        set fields [csv::split $line]
+        if {[llength $fields] != 5} { error "$path: garbled line '$line'" }
+        lassign $fields row where value unit netlist
+        dict lappend values $row [list $where $value $netlist]
+    }
+    return $values
+}
+
+# Distance inside the limits: negative where a limit is missed
+proc margin {row value} {
+    set margins {}
+    if {[dict exists $row min]} { lappend margins [expr {$value - [dict get $row min]}] }
+    if {[dict exists $row max]} { lappend margins [expr {[dict get $row max] - $value}] }
+    return [tcl::mathfunc::min {*}$margins]
+}
+
+proc limit_text {row} {
+    set parts {}
+    if {[dict exists $row min]} { lappend parts ">= [dict get $row min]" }
+    if {[dict exists $row max]} { lappend parts "<= [dict get $row max]" }
+    return [join $parts ", "]
+}
+
+if {[llength $argv] < 2} {
+    puts stderr "usage: tclsh scripts/results.tcl VALUES.csv LIMITS.toml \[CONFIG.toml ...\]"
+    exit 2
+}
+if {[catch {
+    set values [read_values [lindex $argv 0]]
+    set rows [read_rows [lrange $argv 1 end]]
+} message]} {
+    puts stderr "results: $message"
+    exit 1
+}
+
+puts "| row | limit | worst | unit | run (bench, corner, netlist) | status |"
+puts "|---|---|---|---|---|---|"
+foreach row $rows {
+    set name [dict get $row name]
+    set bench [lindex [split [dict get $row figure] .] 0]
+    set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+    set stretch [expr {[dict exists $row stretch] && [dict get $row stretch] eq "true"}]
+    if {![dict exists $values $name]} {
+        puts "| $name | [limit_text $row] | | $unit | $bench | not measured |"
+        continue
+    }
+    set pairs {}
+    foreach entry [dict get $values $name] {
+        lassign $entry where value netlist
+        lappend pairs [list [list $where $value $netlist] [margin $row $value]]
+    }
+    lassign [measure::worst $pairs min] label least
+    lassign $label where value netlist
+    set status [expr {$least >= 0 ? "met" : "missed"}]
+    if {$stretch} { set status "$status (stretch)" }
+    puts "| $name | [limit_text $row] | $value | $unit | $bench, $where, $netlist | $status |"
+}
