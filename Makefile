@@ -11,7 +11,7 @@ BUILD     := build
 NETLISTS  := $(BLOCKS:%=$(BUILD)/xschem/%.spice)
 REGEN     := $(BLOCKS:%=$(BUILD)/schgen/%.sch)
 
-.PHONY: all netlists schematics check-schematics tcltest test sim-typ clean
+.PHONY: all netlists schematics check-schematics tcltest test results tune-record clean
 
 # ---- whole circuit at typical ----
 all: netlists
@@ -60,6 +60,16 @@ test: netlists check-schematics
 	echo "==== signoff/pending (not met or not built yet)"; \
 	cat signoff/pending; \
 	exit $$status
+
+# ---- records and tables ----
+# The results table of README.md, from the last whole sign-off run
+results:
+	tclsh scripts/results.tcl -into README.md $(BUILD)/signoff/maize_tank/spec/values.csv \
+	  signoff/maize_tank.limits.toml $(CONFIG)
+
+# One long tune run a corner against the tune bench's short reading
+tune-record: netlists
+	@for c in typ slow fast; do signoff sim $(CONFIG) tune_record --corner $$c || exit 1; done
 
 clean:
 	rm -rf $(BUILD)

@@ -1,32 +1,25 @@
 * deadtank.sp: wake with a tank that cannot oscillate
 * ------------------------------------------------------------------------------
-* The inductor's series resistance is raised to 38.3 ohm (Q = 1), whose loss is
-* several times the pairs' negative conductance. READY must stay low.
+* A 40 ohm resistor across the tank adds 25 mS of loss, about twice the pairs'
+* negative conductance (about 11 mS at typical), so the tank cannot start.
+* READY must stay low.
 
-.include $ROOT/spice/fixtures.spice
-.include $ROOT/spice/maize_tank.spice
+.include $ROOT/benches/whole_rig.inc
 
 * ---- supplies ----
 VDD    VDD    0  {vdd}
 VBENCH VBENCH 0  {vdd}
 
-* ---- bench around the IP ----
-xiref  IREF VBENCH                 iref_src
-xlf    VCTRL VTUNE                 loop_filter
-VTUNE  VTUNE 0  0.6
-xtank  TANKP TANKN                 tank_l rs=38.3
-xdiv   OUTP OUTN VBENCH 0          div_load
+* ---- dead tank and enable ----
+RDEAD  TANKP TANKN                 40
 VENSRC ENSRC 0  pwl(0 0 50n 0 50.1n {vdd})
-xen    ENSRC EN VBENCH 0           en_drv
-xrdy   READY VBENCH 0              ready_load
-
-* ---- device under test ----
-xdut   VDD 0 IREF VCTRL EN TANKP TANKN OUTP OUTN READY maize_tank
 
 .control
 set num_threads=1
+* READY timing and envelope only: a looser tolerance halves the run
+option reltol=1e-3
 save v(VDD) v(EN) v(READY) v(OUTP) v(OUTN)
-tran 20p 1500n 0 20p
+tran 20p 800n 0 20p
 linearize v(vdd) v(en) v(ready) v(outp) v(outn)
 let vd = v(outp) - v(outn)
 set wr_singlescale

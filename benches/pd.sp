@@ -3,25 +3,14 @@
 * Taken from a transient, not from .op, so that no node is left at a false
 * operating point. IREF comes from VBENCH and is not counted.
 
-.include $ROOT/spice/fixtures.spice
-.include $ROOT/spice/maize_tank.spice
+.include $ROOT/benches/whole_rig.inc
 
 * ---- supplies ----
 VDD    VDD    0  {vdd}
 VBENCH VBENCH 0  {vdd}
 
-* ---- bench around the IP ----
-xiref  IREF VBENCH                 iref_src
-xlf    VCTRL VTUNE                 loop_filter
-VTUNE  VTUNE 0  0.6
-xtank  TANKP TANKN                 tank_l
-xdiv   OUTP OUTN VBENCH 0          div_load
+* ---- enable ----
 VENSRC ENSRC 0  0
-xen    ENSRC EN VBENCH 0           en_drv
-xrdy   READY VBENCH 0              ready_load
-
-* ---- device under test ----
-xdut   VDD 0 IREF VCTRL EN TANKP TANKN OUTP OUTN READY maize_tank
 
 .control
 set num_threads=1

@@ -4,27 +4,19 @@
 * tied high. The post script checks READY against the buffered amplitude and
 * times its rise from the end of the ramp.
 
-.include $ROOT/spice/fixtures.spice
-.include $ROOT/spice/maize_tank.spice
+.include $ROOT/benches/whole_rig.inc
 
 * ---- supplies ----
 VDD    VDD    0  pwl(0 0 10n 0 1010n {vdd})
 VBENCH VBENCH 0  pwl(0 0 10n 0 1010n {vdd})
 
-* ---- bench around the IP ----
-xiref  IREF VBENCH                 iref_src
-xlf    VCTRL VTUNE                 loop_filter
-VTUNE  VTUNE 0  0.6
-xtank  TANKP TANKN                 tank_l
-xdiv   OUTP OUTN VBENCH 0          div_load
-xen    VBENCH EN VBENCH 0          en_drv
-xrdy   READY VBENCH 0              ready_load
-
-* ---- device under test ----
-xdut   VDD 0 IREF VCTRL EN TANKP TANKN OUTP OUTN READY maize_tank
+* ---- enable tied to the bench supply ----
+VENSRC ENSRC VBENCH 0
 
 .control
 set num_threads=1
+* READY timing and envelope only: a looser tolerance halves the run
+option reltol=1e-3
 save v(VDD) v(EN) v(READY) v(OUTP) v(OUTN)
 tran 20p 2200n 0 20p
 linearize v(vdd) v(en) v(ready) v(outp) v(outn)

@@ -3,25 +3,14 @@
 * EN rises at 50 ns and falls at 1150 ns. The tank, divider, loop filter and
 * READY load are the bench fixtures; the IP runs alone on VDD.
 
-.include $ROOT/spice/fixtures.spice
-.include $ROOT/spice/maize_tank.spice
+.include $ROOT/benches/whole_rig.inc
 
 * ---- supplies ----
 VDD    VDD    0  {vdd}
 VBENCH VBENCH 0  {vdd}
 
-* ---- bench around the IP ----
-xiref  IREF VBENCH                 iref_src
-xlf    VCTRL VTUNE                 loop_filter
-VTUNE  VTUNE 0  0.6
-xtank  TANKP TANKN                 tank_l
-xdiv   OUTP OUTN VBENCH 0          div_load
+* ---- enable ----
 VENSRC ENSRC 0  pwl(0 0 50n 0 50.1n {vdd} 1150n {vdd} 1150.1n 0)
-xen    ENSRC EN VBENCH 0           en_drv
-xrdy   READY VBENCH 0              ready_load
-
-* ---- device under test ----
-xdut   VDD 0 IREF VCTRL EN TANKP TANKN OUTP OUTN READY maize_tank
 
 .control
 set num_threads=1

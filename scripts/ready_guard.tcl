@@ -6,13 +6,19 @@
 # Reads guard.txt (time, v(vdd), v(en), v(ready), vd on a uniform grid) from
 # $SIGNOFF_DIR or the current folder and prints:
 #   bad_ns         READY high while the buffered amplitude is below 400 mV
-#   recover_ns     enpulse: last EN rise to READY rise; ramp: end of the
-#                  supply ramp to READY rise (no figure if READY never rises)
+#   recover_ns     enpulse: longest time from EN rising after a pulse to
+#                  READY rising (no figure if READY does not rise before EN
+#                  next falls); ramp: end of the supply ramp to READY high,
+#                  zero if it is high already
 #   ready_high_ns  deadtank: total time READY is high
 
 source [file join [file dirname [info script]] measure.tcl]
 
 set limit_v 0.400
+
+# READY is judged only while VDD is at least half its nominal 1.2 V; below
+# that the kit logic that reads it has no valid levels.
+set judged_vdd 0.6
 
 # Trailing window a little over one period at 2.4 GHz
 set window_s 0.45e-9
@@ -74,7 +80,7 @@ set step [expr {[lindex $times 1] - [lindex $times 0]}]
 set bad 0.0
 set high_time 0.0
 foreach r $ready s $supply a $amplitude {
-    if {$r > $s / 2.0} {
+    if {$s >= $judged_vdd && $r > $s / 2.0} {
         set high_time [expr {$high_time + $step}]
         if {$a < $limit_v} { set bad [expr {$bad + $step}] }
     }
@@ -82,34 +88,55 @@ foreach r $ready s $supply a $amplitude {
 puts [format "bad_ns = %.3f" [expr {$bad * 1e9}]]
 
 # ---- recovery ----
+# READY must rise after each reference event and before the next enable fall.
 set ready_rises [rises $times $ready $supply]
 switch $mode {
     enpulse {
         set enable_rises [rises $times $enable $supply]
         if {[llength $enable_rises] < 2} {
-            puts stderr "ready_guard: EN does not rise twice"
+            puts stderr "ready_guard: EN does not rise after a pulse"
             exit 1
         }
-        set reference [lindex $enable_rises end]
+        set inverted {}
+        foreach e $enable s $supply { lappend inverted [expr {$s - $e}] }
+        set enable_falls [rises $times $inverted $supply]
+        set references [lrange $enable_rises 1 end]
     }
     ramp {
         set final [lindex $supply end]
-        set reference {}
+        set references {}
         foreach t $times s $supply {
-            if {$s >= 0.999 * $final} { set reference $t; break }
+            if {$s >= 0.999 * $final} { set references [list $t]; break }
         }
+        set enable_falls {}
     }
     deadtank {
         puts [format "ready_high_ns = %.3f" [expr {$high_time * 1e9}]]
         exit 0
     }
 }
-set after {}
-foreach t $ready_rises {
-    if {$t >= $reference} { set after $t; break }
+set worst 0.0
+foreach reference $references {
+    set deadline [lindex $times end]
+    foreach t $enable_falls {
+        if {$t > $reference} { set deadline $t; break }
+    }
+    set after {}
+    if {$mode eq "ramp"} {
+        # READY may rise during the ramp once the amplitude is valid
+        foreach t $times r $ready s $supply {
+            if {$t >= $reference && $r > $s / 2.0} { set after $t; break }
+        }
+    } else {
+        foreach t $ready_rises {
+            if {$t >= $reference && $t <= $deadline} { set after $t; break }
+        }
+    }
+    if {$after eq {}} {
+        puts stderr [format "ready_guard: READY does not rise between %.1f and %.1f ns" \
+            [expr {$reference * 1e9}] [expr {$deadline * 1e9}]]
+        exit 1
+    }
+    set worst [expr {max($worst, $after - $reference)}]
 }
-if {$after eq {}} {
-    puts stderr "ready_guard: READY does not rise after [format %.1f [expr {$reference * 1e9}]] ns"
-    exit 1
-}
-puts [format "recover_ns = %.3f" [expr {($after - $reference) * 1e9}]]
+puts [format "recover_ns = %.3f" [expr {$worst * 1e9}]]

@@ -2,10 +2,11 @@
 # ------------------------------------------------------------------------------
 # results.tcl: results table from a sign-off run
 # ------------------------------------------------------------------------------
-# Usage: tclsh scripts/results.tcl VALUES.csv LIMITS.toml [CONFIG.toml ...]
+# Usage: tclsh scripts/results.tcl [-into FILE] VALUES.csv LIMITS.toml [CONFIG.toml ...]
 # Prints a Markdown table with one line per row of the specification and of
 # the project: the worst value over every run, the run that gave it and
-# whether the limit is met there.
+# whether the limit is met there. With -into, the table replaces what stands
+# between the results markers of FILE.
 
 source [file join [file dirname [info script]] measure.tcl]
 package require csv
@@ -19,18 +20,20 @@ proc read_rows {paths} {
         set text [read $handle]
         close $handle
         set current {}
+        set in_spec 0
         foreach line [split $text \n] {
             set line [string trim $line]
             if {[string match {\[*} $line]} {
-                if {$current ne {}} { lappend rows $current }
-                set current [expr {$line eq {[[spec]]} ? [dict create] : {}}]
+                if {$in_spec} { lappend rows $current }
+                set in_spec [expr {$line eq {[[spec]]}}]
+                set current [dict create]
                 continue
             }
-            if {$current eq {} || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} continue
+            if {!$in_spec || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} continue
             if {$key ni {name figure min max unit stretch}} continue
             dict set current $key [string trim $value {"}]
         }
-        if {$current ne {}} { lappend rows $current }
+        if {$in_spec} { lappend rows $current }
     }
     foreach row $rows {
         foreach key {name figure} {
@@ -73,8 +76,13 @@ proc limit_text {row} {
     return [join $parts ", "]
 }
 
+set into ""
+if {[lindex $argv 0] eq "-into"} {
+    set into [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
 if {[llength $argv] < 2} {
-    puts stderr "usage: tclsh scripts/results.tcl VALUES.csv LIMITS.toml \[CONFIG.toml ...\]"
+    puts stderr "usage: tclsh scripts/results.tcl \[-into FILE\] VALUES.csv LIMITS.toml \[CONFIG.toml ...\]"
     exit 2
 }
 if {[catch {
@@ -85,15 +93,16 @@ if {[catch {
     exit 1
 }
 
-puts "| row | limit | worst | unit | run (bench, corner, netlist) | status |"
-puts "|---|---|---|---|---|---|"
+set lines {}
+lappend lines "| row | limit | worst | unit | run (bench, corner, netlist) | status |"
+lappend lines "|---|---|---|---|---|---|"
 foreach row $rows {
     set name [dict get $row name]
     set bench [lindex [split [dict get $row figure] .] 0]
     set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
     set stretch [expr {[dict exists $row stretch] && [dict get $row stretch] eq "true"}]
     if {![dict exists $values $name]} {
-        puts "| $name | [limit_text $row] | | $unit | $bench | not measured |"
+        lappend lines "| $name | [limit_text $row] | | $unit | $bench | not measured |"
         continue
     }
     set pairs {}
@@ -105,5 +114,26 @@ foreach row $rows {
     lassign $label where value netlist
     set status [expr {$least >= 0 ? "met" : "missed"}]
     if {$stretch} { set status "$status (stretch)" }
-    puts "| $name | [limit_text $row] | $value | $unit | $bench, $where, $netlist | $status |"
+    lappend lines "| $name | [limit_text $row] | $value | $unit | $bench, $where, $netlist | $status |"
 }
+set table [join $lines \n]
+
+if {$into eq ""} {
+    puts $table
+    exit 0
+}
+set handle [open $into r]
+set text [read $handle]
+close $handle
+set begin "<!-- results:begin -->"
+set end "<!-- results:end -->"
+set first [string first $begin $text]
+set last [string first $end $text]
+if {$first < 0 || $last < $first} {
+    puts stderr "results: no results markers in $into"
+    exit 1
+}
+set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n$table\n[string range $text $last end]"
+set handle [open $into w]
+puts -nonewline $handle $text
+close $handle

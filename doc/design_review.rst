@@ -1,0 +1,127 @@
+=======================================
+maize-tank: design review of the plan
+=======================================
+
+The plan was reviewed twice before and during the first circuit work, each time by reading the requirements and
+the plan and working concrete failing cases through them. The table keeps each case that held, its severity, the
+fix taken into the design, and the run or test that covers it. Results of those runs are in the review table of
+the docs folder and in signoff/pending.
+
+Severity: high (a binding row fails at some corner or part), medium (a row is flattered or a hazard is unseen by
+the benches), low (cost or schedule).
+
+First review
+============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A DC-coupled complementary stack needs about 1.25 V at ss, -20 C, so the tail falls into triode at 1.14 V
+       and the start-up ratio lands near 1.3 to 2.
+     - high
+     - NMOS pair cross-coupled through cap_cmim with rppd gate bias from a replica level; pairs re-budgeted.
+     - gm bench at slow, -20 C and 85 C (ratio, v_tail_mv); device characterisation note
+   * - R2
+     - On wake the buffer's common mode falls faster than the peak-hold node droops, so the detector reads the
+       step as amplitude and READY rises with no oscillation.
+     - high
+     - Replica peak-hold identical to the signal one, fed from the output common mode; both equalised while
+       disabled.
+     - wake bench (amp_at_ready_mv); deadtank bench (dead_tank_ready)
+   * - R3
+     - No varactor bias resistor meets both phase noise and the wake time: 1 Mohm settles in microseconds, tens
+       of kohm add FM noise.
+     - high
+     - RB of 1 Mohm bypassed by a switch while PRE is high, as RF and RG.
+     - wake bench (f_err_at_ready_mhz); pn bench (RB FM term)
+   * - R4
+     - A threshold set by device sizing drifts against the buffered amplitude over temperature; READY never
+       rises at ss, 85 C.
+     - high
+     - Ratiometric threshold I x RT with RT matched to the buffer load; buffer fully switched.
+     - det and wake rows at both temperature ends; det mismatch samples at every corner
+   * - R5
+     - Hysteresis below the rising trip puts the falling trip under 400 mV.
+     - high
+     - Falling trip held at 420 mV or more, hysteresis above it.
+     - det staircase up and down (ready_low_mv)
+   * - R6
+     - An edge-triggered latch sticks after a short enable pulse or a supply ramp.
+     - high
+     - No state in the wake logic; AMP_OK forced low in power-down.
+     - enpulse bench (pulses of 0.5 to 300 ns); ramp bench
+   * - R7
+     - READY and the buffer's bias release race when EN falls.
+     - high
+     - READY one gate from EN; the bias release follows about 1 ns later through two kit delay cells.
+     - wake bench (amp_at_release_mv) at every corner and temperature end
+   * - R8
+     - The phase-noise budget's tank term was miscalculated.
+     - medium
+     - Budget corrected to about -119 dBc/Hz.
+     - pn bench prints each contribution
+   * - R9
+     - The VCTRL FM term counted the bench's loop filter.
+     - medium
+     - Loop-filter resistors noiseless in the estimate; their term printed apart.
+     - pn bench (pn_lf_dbc)
+   * - R10
+     - Tail noise reaches the frequency through the common mode and amplitude, unseen by a tank-node ISF.
+     - medium
+     - Impulses at the tail node as well; FM term from the tail gate; filter corner 100 kHz or lower.
+     - pn bench (tail and tail FM terms)
+   * - R11
+     - A four-point model fit misses the 1% agreement at 0.6 V.
+     - medium
+     - Ten points at 0.1 V spacing without 0.6 V.
+     - model bench (not built yet; listed pending)
+   * - R12
+     - The benches as first planned take about 9 CPU-hours, over the CI time.
+     - low
+     - Impulse runs from one settled state, per-run CPU budgets, long records as make targets.
+     - CPU-time table in the docs
+
+Second review
+=============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The varactor's series resistance is absent from a quasi-static MOS model with S=D=B, so start-up, phase
+       noise and amplitude are flattered; 5 ohm would take the start-up ratio from 2.25 to 1.5.
+     - high
+     - Each varactor carries a stated series resistance computed from its finger geometry and wiring (channel,
+       gate poly and wiring), in every schematic bench. Short fingers keep it near 0.5 ohm.
+     - gm bench (ratio); pn bench; the extracted core is pending
+   * - C2
+     - With mismatch, READY can pulse high at wake with no oscillation while the threshold current and the
+       comparator bias start from zero.
+     - high
+     - AMP_OK held low by a release hold-off for 47 to 81 ns after the detector is enabled, longer than its
+       bias settling at the slow corner; AMP_OK cleared at once when EN falls.
+     - deadtank bench, nominal and over six fixed-seed mismatch samples at every corner
+   * - C3
+     - The tune bench read frequency before the varactor bias had settled, up to 9 MHz off near the band edge.
+     - high
+     - The tune bench holds the bypasses closed while the oscillation builds, then opens them and reads.
+     - tune bench; make tune-record compares its reading with a 400 ns run at each corner
+   * - C4
+     - A short EN-low pulse can switch the buffer off after READY has returned high, when the bias release is
+       delayed.
+     - high
+     - BIAS_EN = EN or delayed EN; the detector is cleared from the undelayed EN.
+     - enpulse bench: pulses of 0.5, 1, 1.5 and 2 ns around the release delay, and 20 and 300 ns

@@ -1,0 +1,115 @@
+# maize-tank
+
+maize-tank is a 2.4 GHz voltage-controlled oscillator IP on IHP SG13G2, built from 1.2 V sg13_lv devices only,
+for the frequency synthesizer of a duty-cycled wearable radio. It is a complementary cross-coupled LC oscillator
+whose NMOS and PMOS pairs are sized for equal transconductance, so the waveform stays symmetric and little 1/f
+noise is converted to phase noise. It covers 2.400 to 2.4835 GHz over a control voltage of 0.1 to 1.1 V, drives a
+CML divider through a differential buffer, and wakes from power-down to a valid output with a READY flag.
+
+The design adapts the 0.35 um, 3.3 V complementary VCO of "Automation and Optimization of the Design of a
+Voltage-Controlled Oscillator for Radio-Frequency Applications" (Cabrera Salas, University of Sao Paulo, 2010),
+chapter 3, to a 1.2 V supply. The changes and their reasons are listed in section 4.
+
+This release is the first whole circuit. Every block is at transistor level and simulated as a schematic with
+estimated wire loads. The core is not drawn yet, and the Verilog-A model, the logic's RTL and the datasheet come
+later. Section 2 gives every figure with the run that made it, and signoff/pending lists what is not met or not
+built.
+
+## 1. Block diagram
+
+The tank inductor (2.5 nH, Q of 10) is attached between TANKP and TANKN outside the IP.
+
+```
+ IREF ─► [ tail: MREF diode ─ RF/CF filter ─ MTAIL, power-down switch ] ─ NBIAS ─┬──────────────┬─────────┐
+                                                                                │              │         │
+ VCTRL ─► [ varactors: pfet MOS caps, Cc, RB from VB ]                          ▼              ▼         │
+                ║                                                                                        │
+   [ Mp1/Mp2 DC cross-coupled ]═TANKP/TANKN═[ vco_buf: AC-coupled pair ]═OUTP/OUTN═►[ amp_det ]─AMP_OK─┤
+   [ Mn1/Mn2 cross-coupled via Cn, gates on VBN ]                    └─► divider input stage             │
+ EN ──────────────────────────────────────────────────────────────────────► [ wake_ctrl ] ◄──────────────┘
+                                   BIAS_EN(_B), DET_EN(_B), PRE(_B) ◄───────┘          └──► READY
+```
+
+The blocks are listed in the next table, one xschem schematic each.
+
+| block | contents |
+|---|---|
+| vco_core | PMOS pair DC cross-coupled; NMOS pair cross-coupled through cap_cmim with rppd gate bias from a replica level; two sg13_lv_pmos MOS varactors through coupling caps with 1 Mohm bias resistors; tail mirror 1:20 with an RF/CF filter and power-down switch; precharge bypasses across every large bias resistor |
+| vco_buf | NMOS source-coupled pair, AC-coupled from the tank, rppd loads, tail mirrored from NBIAS; fully switched, so the output amplitude is I x RL |
+| amp_det | source-follower peak rectifier against an identical replica fed from the output common mode; ratiometric threshold I x RT with RT matched to RL; comparator with hysteresis; release hold-off after enable |
+| wake_ctrl | kit standard cells, no state: READY = EN and AMP_OK, PRE = EN and not AMP_OK, bias released about 1 ns after EN falls |
+
+## 2. Results
+
+The table below gives the worst value of each row over every corner, temperature end and mismatch sample that
+sign-off ran. Each figure names its bench, the corner and temperature where it was worst, and the netlist it came
+from. Phase noise is an estimate from a measured impulse sensitivity function and the .noise of each device, not
+a periodic noise analysis.
+
+<!-- results:begin -->
+<!-- results:end -->
+
+## 3. Pinout
+
+The IP has one supply. IREF flows in power-down too and is not counted in the supply current.
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.14 to 1.26 V |
+| IREF | input | 100 uA reference current sourced into an NMOS diode |
+| VCTRL | input | control voltage, 0.1 to 1.1 V through the loop filter; varactor wells only, no DC load |
+| EN | input | CMOS enable, high to run |
+| TANKP, TANKN | inout | tank inductor, 2.5 nH with Q of 10 at 2.44 GHz |
+| OUTP, OUTN | output | buffered differential output into the divider input stage |
+| READY | output | CMOS flag, high while the buffered amplitude is valid; low in power-down |
+
+## 4. Changes from the reference design
+
+The reference runs a DC-coupled complementary stack from 3.3 V. The changes for 1.2 V sg13_lv devices are listed
+below.
+
+| area | change | reason |
+|---|---|---|
+| headroom | NMOS pair cross-coupled through cap_cmim, gates biased from a replica level | Vtn + Vtp is about 1.18 V at ss, -20 C, above a 1.14 V supply |
+| varactor | sg13_lv_pmos MOS capacitors with S=D=B on VCTRL, AC-coupled, bias resistor 1 Mohm bypassed during wake | the kit's 1.2 V devices have no junction varactor; the bias resistor's noise sets an FM floor |
+| parasitics | estimated wire loads on every fast node and a stated varactor series resistance in the schematics | the quasi-static MOS model shows almost no channel loss |
+| sizing | pairs widened for the 1.7 pF tank, fixed MIM capacitance across the tank, tail mirror 1:20 from a 100 uA reference | the 2.5 nH inductor and a 2 mA core current |
+| wake | precharge bypasses, amplitude detector and READY flag | the radio is duty-cycled and must wake within 1 us |
+
+## 5. Building and testing
+
+The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, xschem, tclsh with tcllib, and signoff. `make`
+netlists every schematic and runs the whole circuit at the typical corner (the wake bench). `make test` is what
+CI runs: it rebuilds the netlists from the schematic sources, checks the committed schematics against their
+sources, runs the Tcl tests and runs `signoff run` on each configuration in signoff/, then prints signoff/pending.
+
+| command | what it does |
+|---|---|
+| `make` | netlists and the wake bench at typical |
+| `make test` | the whole check, as in CI (about 30 minutes on 8 cores) |
+| `make schematics` | rewrites xschem/*.sch from xschem/src/*.tcl after an edit |
+| `make tcltest` | the Tcl tests alone |
+| `make results` | the table of section 2 from the last sign-off run |
+| `make tune-record` | one long tune run a corner, against the short readings of the tune bench |
+
+## 6. Sign-off
+
+`signoff` is the project's sign-off tool and is needed to build and test the project. It runs the benches at
+the typical, slow and fast corners of process, supply and temperature, with fixed-seed mismatch where matching
+matters, and holds every figure to the specification. Its last line is the verdict. Only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints with
+the reason for each row.
+
+## 7. Repository
+
+| folder | contents |
+|---|---|
+| xschem/src | block sources: every device with the reason for its size |
+| xschem | schematics written from the sources by scripts/schgen.tcl |
+| spice | the top level and the bench fixtures (inductor, divider, loop filter, reference, driver and load) |
+| benches | ngspice decks and the phase-noise command bench |
+| scripts | measurements, the schematic writer and the results table, in Tcl |
+| signoff | sign-off configuration, the locked limits and the pending list |
+| tests | Tcl tests and their inputs |
+| docs | review table, CPU times and design notes |
+| doc | design review of the plan |
