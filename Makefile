@@ -11,7 +11,7 @@ BUILD     := build
 NETLISTS  := $(BLOCKS:%=$(BUILD)/xschem/%.spice)
 REGEN     := $(BLOCKS:%=$(BUILD)/schgen/%.sch)
 
-.PHONY: all netlists schematics check-schematics tcltest test results tune-record clean
+.PHONY: all netlists schematics check-schematics tcltest test results tune-record cputime clean
 
 # ---- whole circuit at typical ----
 all: netlists
@@ -70,6 +70,18 @@ results:
 # One long tune run a corner against the tune bench's short reading
 tune-record: netlists
 	@for c in typ slow fast; do signoff sim $(CONFIG) tune_record --corner $$c || exit 1; done
+
+# CPU time of each bench at one corner, without mismatch samples; run with -j
+CPU_BENCHES := gm tune wake det pd imb push pn enpulse ramp deadtank
+CPU_CORNER   = $(if $(filter gm,$*),slow,$(if $(filter pd,$*),fast,typ))
+
+cputime: $(CPU_BENCHES:%=$(BUILD)/cputime/%.log)
+	tclsh scripts/cputime.tcl $(BUILD)/cputime
+
+$(BUILD)/cputime/%.log: netlists
+	@mkdir -p $(dir $@)
+	/usr/bin/time -f "%U" -o $(BUILD)/cputime/$*.time \
+	  signoff sim $(CONFIG) $* --corner $(CPU_CORNER) --samples 0 --out $(BUILD)/cputime/$* > $@
 
 clean:
 	rm -rf $(BUILD)
