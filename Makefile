@@ -78,7 +78,7 @@ CPU_CORNER   = $(if $(filter gm,$*),slow,$(if $(filter pd,$*),fast,typ))
 cputime: $(CPU_BENCHES:%=$(BUILD)/cputime/%.log)
 	tclsh scripts/cputime.tcl $(BUILD)/cputime
 
-$(BUILD)/cputime/%.log: netlists
+$(BUILD)/cputime/%.log: $(NETLISTS)
 	@mkdir -p $(dir $@)
 	/usr/bin/time -f "%U" -o $(BUILD)/cputime/$*.time \
 	  signoff sim $(CONFIG) $* --corner $(CPU_CORNER) --samples 0 --out $(BUILD)/cputime/$* > $@

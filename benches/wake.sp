@@ -1,7 +1,10 @@
 * wake.sp: whole circuit from power-down, enable up and down
 * ------------------------------------------------------------------------------
-* EN rises at 50 ns and falls at 1150 ns. The tank, divider, loop filter and
-* READY load are the bench fixtures; the IP runs alone on VDD.
+* EN rises at 50 ns and falls at 560 ns, 210 ns after READY at the slowest
+* corner; the run ends 10 ns later, once READY has fallen. The steady state is
+* read from 500 to 560 ns: from there to 1000 ns the frequency moves by up to
+* 4 MHz. The tank, divider, loop filter and READY load are the bench fixtures;
+* the IP runs alone on VDD.
 
 .include $ROOT/benches/whole_rig.inc
 
@@ -10,13 +13,15 @@ VDD    VDD    0  {vdd}
 VBENCH VBENCH 0  {vdd}
 
 * ---- enable ----
-VENSRC ENSRC 0  pwl(0 0 50n 0 50.1n {vdd} 1150n {vdd} 1150.1n 0)
+VENSRC ENSRC 0  pwl(0 0 50n 0 50.1n {vdd} 560n {vdd} 560.1n 0)
 
 .control
 set num_threads=1
+* 10 ps steps read the frequency about 0.4% below 4 ps steps (10 MHz at typ);
+* reltol 1e-3 would read it 0.3% lower again, so it stays at 1e-4
 option method=gear reltol=1e-4
 save v(VDD) v(EN) v(READY) v(OUTP) v(OUTN) i(VDD)
-tran 10p 1300n 0 10p
+tran 10p 570n 0 10p
 
 let vd   = v(outp) - v(outn)
 meas tran vsup avg v(vdd) from=0 to=10n
@@ -36,13 +41,13 @@ let t_b = t_rdy_down - 0.41n
 meas tran vd_max_dn max vd from=t_b to=t_rdy_down
 meas tran vd_min_dn min vd from=t_b to=t_rdy_down
 
-* steady state, 1000 to 1100 ns
-meas tran t_z1   when vd=0 rise=1  from=1000n
-meas tran t_z41  when vd=0 rise=41 from=1000n
-meas tran vd_max max vd from=1000n to=1100n
-meas tran vd_min min vd from=1000n to=1100n
+* steady state, 500 to 560 ns
+meas tran t_z1   when vd=0 rise=1  from=500n
+meas tran t_z41  when vd=0 rise=41 from=500n
+meas tran vd_max max vd from=500n to=559n
+meas tran vd_min min vd from=500n to=559n
 let p_vdd = -v(vdd) * i(VDD)
-meas tran p_avg  avg p_vdd from=1000n to=1100n
+meas tran p_avg  avg p_vdd from=500n to=559n
 
 * frequency in the first 20 periods after ready
 meas tran t_r1   when vd=0 rise=2  from=t_rdy_up

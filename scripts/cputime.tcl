@@ -7,9 +7,9 @@
 # seconds from /usr/bin/time) for each bench. Prints a Markdown table: runs,
 # total and per-run CPU time against the planned budget.
 
+# Per-run budgets of the architecture (R12); the review's extra runs have none.
 array set budget {
     gm 30 tune 120 wake 180 det 40 pd 60 imb 60 push 60 pn 600
-    enpulse 180 ramp 180 deadtank 180
 }
 
 if {[llength $argv] != 1} {
@@ -48,6 +48,6 @@ foreach log $logs {
         exit 1
     }
     set each [expr {$seconds / $runs}]
-    set limit [expr {[info exists budget($bench)] ? $budget($bench) : ""}]
+    set limit [expr {[info exists budget($bench)] ? $budget($bench) : "none set"}]
     puts [format "| %s | %s | %d | %.0f | %.0f | %s |" $bench $corner $runs $seconds $each $limit]
 }

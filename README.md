@@ -47,6 +47,37 @@ from. Phase noise is an estimate from a measured impulse sensitivity function an
 a periodic noise analysis.
 
 <!-- results:begin -->
+| row | limit | worst | unit | run (bench, corner, netlist) | status |
+|---|---|---|---|---|---|
+| tuning_low | <= 2.400 | 2.35871 | GHz | tune, fast temp=85, schematic | met |
+| tuning_high | >= 2.4835 | 2.54079 | GHz | tune, slow temp=85, schematic | met |
+| phase_noise | <= -110 | -114.3 | dBc/Hz | pn, slow, schematic | met |
+| power | <= 7.5 | 5.01265 | mW | wake, typ, schematic | met |
+| ready_time | <= 1000 | 297.739 | ns | wake, slow temp=-20, schematic | met |
+| ready_amplitude | >= 400 | 783.895 | mV | wake, fast temp=85, schematic | met |
+| ready_release | >= 400 | 779.455 | mV | wake, fast temp=85, schematic | met |
+| ready_threshold | >= 400 | 479.359 | mV | det, slow temp=-20, schematic | met |
+| ready_threshold_mismatch | >= 400 | 470.265 | mV | det, typ sample 2, schematic | met |
+| powerdown_current | <= 2.0 | 0.717673 | uA | pd, fast, schematic | met |
+| startup_margin | >= 2.0 | 2.52518 |  | gm, slow temp=85, schematic | met |
+| startup_margin_mismatch | >= 2.0 | 2.50194 |  | gm, slow temp=85 sample 14, schematic | met |
+| model_agreement | <= 1.0 | | % | model | not measured |
+| function_typ | >= 2.400, <= 2.4835 | 2.43635 | GHz | wake, typ, schematic | met |
+| function | >= 400 | 779.992 | mV | wake, fast temp=85, schematic | met |
+| amplitude_imbalance | <= 5.0 | 0.514228 | % | imb, typ sample 12, schematic | met (stretch) |
+| logic_bench | <= 0 | |  | logic | not measured |
+| logic_reset | <= 0 | |  | reset | not measured |
+| logic_setup_slack | >= 0 | | ns | flow | not measured |
+| logic_hold_slack | >= 0 | | ns | flow | not measured |
+| logic_route | <= 0 | |  | flow | not measured |
+| phase_noise_stretch | <= -116 | -114.78 | dBc/Hz | pn, typ, schematic | missed (stretch) |
+| pushing | <= 100 | 57.4 | MHz/V | push, typ, schematic | met (stretch) |
+| ready_guard_pulse | <= 0 | 0.0 | ns | enpulse, typ, schematic | met |
+| ready_recover_pulse | <= 1000 | 268.32 | ns | enpulse, slow, schematic | met |
+| ready_guard_ramp | <= 0 | 0.0 | ns | ramp, typ, schematic | met |
+| ready_recover_ramp | <= 1000 | 0.0 | ns | ramp, typ, schematic | met |
+| dead_tank_ready | <= 0 | 0.0 | ns | deadtank, typ, schematic | met |
+| dead_tank_ready_mismatch | <= 0 | | ns | deadtank | not measured |
 <!-- results:end -->
 
 ## 3. Pinout
@@ -91,6 +122,7 @@ sources, runs the Tcl tests and runs `signoff run` on each configuration in sign
 | `make tcltest` | the Tcl tests alone |
 | `make results` | the table of section 2 from the last sign-off run |
 | `make tune-record` | one long tune run a corner, against the short readings of the tune bench |
+| `make cputime` | the CPU time of one run of each bench (run with -j), the table of docs/cpu-times.md |
 
 ## 6. Sign-off
 

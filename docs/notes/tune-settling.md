@@ -21,3 +21,19 @@ The buffered amplitude is settled to 0.1% by 100 ns.
 A second error comes from the time step. At tt, VCTRL 0.1 V, the 4 ps step read 2.7059 GHz, 2 ps read
 2.70887 GHz and 8 ps read 2.6998 GHz (an earlier core), so the 4 ps reading is about 0.15% low. Both errors
 together stay under 0.3%, about 7 MHz.
+
+## The recorded check, make tune-record
+
+The scratch runs above are now a bench, tune_record (benches/tune_record.sp, `make tune-record`), on the present
+core with MBOFF: the tune bench's stimulus at VCTRL 0.6 V for 400 ns, at each corner's nominal temperature, the
+frequency read over 15 periods from 44 ns (as the tune bench reads) and from 380 ns. It has no row; its results
+are recorded here.
+
+| corner | f from 44 ns (GHz) | f from 380 ns (GHz) | early less late |
+|---|---|---|---|
+| typ | 2.4600 | 2.4586 | +1.37 MHz |
+| slow | 2.4594 | 2.4590 | +0.33 MHz |
+| fast | 2.4566 | 2.4548 | +1.82 MHz |
+
+The tune bench's reading is within 1.9 MHz of the settled one at every corner, against 40 MHz or more of margin
+to each band edge at the worst temperature end.
