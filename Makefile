@@ -51,7 +51,11 @@ tcltest:
 # ---- CI: everything from source, then sign-off on each configuration ----
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists check-schematics
+# The committed schematics are compared with their sources before anything is
+# netlisted, so that a rule rebuilding xschem/*.sch cannot hide a difference.
+test:
+	$(MAKE) check-schematics
+	$(MAKE) netlists
 	tclsh tests/all.tcl
 	@status=0; for c in $(CONFIGS); do \
 	  echo "==== signoff run $$c"; \
