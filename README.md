@@ -42,7 +42,9 @@ The blocks are listed in the next table, one xschem schematic each.
 ## 2. Results
 
 The table below gives the worst value of each row over every corner, temperature end and mismatch sample that
-sign-off ran. Each figure names its bench, the corner and temperature where it was worst, and the netlist it came
+sign-off ran, from the whole `signoff run signoff/maize_tank.toml` that `.ci/run` made on a clean clone of this
+release on 2026-12-24 (verdict SIGNOFF OPEN: what failed is on the pending list; the table is written by `make
+results`). Each figure names its bench, the corner and temperature where it was worst, and the netlist it came
 from. Phase noise is an estimate from a measured impulse sensitivity function and the .noise of each device, not
 a periodic noise analysis.
 
@@ -52,18 +54,18 @@ a periodic noise analysis.
 | tuning_low | <= 2.400 | 2.35871 | GHz | tune, fast temp=85, schematic | met |
 | tuning_high | >= 2.4835 | 2.54079 | GHz | tune, slow temp=85, schematic | met |
 | phase_noise | <= -110 | -114.3 | dBc/Hz | pn, slow, schematic | met |
-| power | <= 7.5 | 5.01265 | mW | wake, typ, schematic | met |
+| power | <= 7.5 | 4.99099 | mW | wake, typ, schematic | met |
 | ready_time | <= 1000 | 297.739 | ns | wake, slow temp=-20, schematic | met |
 | ready_amplitude | >= 400 | 783.895 | mV | wake, fast temp=85, schematic | met |
-| ready_release | >= 400 | 779.455 | mV | wake, fast temp=85, schematic | met |
+| ready_release | >= 400 | 778.724 | mV | wake, fast temp=85, schematic | met |
 | ready_threshold | >= 400 | 479.359 | mV | det, slow temp=-20, schematic | met |
 | ready_threshold_mismatch | >= 400 | 470.265 | mV | det, typ sample 2, schematic | met |
 | powerdown_current | <= 2.0 | 0.717673 | uA | pd, fast, schematic | met |
 | startup_margin | >= 2.0 | 2.52518 |  | gm, slow temp=85, schematic | met |
 | startup_margin_mismatch | >= 2.0 | 2.50194 |  | gm, slow temp=85 sample 14, schematic | met |
 | model_agreement | <= 1.0 | | % | model | not measured |
-| function_typ | >= 2.400, <= 2.4835 | 2.43635 | GHz | wake, typ, schematic | met |
-| function | >= 400 | 779.992 | mV | wake, fast temp=85, schematic | met |
+| function_typ | >= 2.400, <= 2.4835 | 2.43841 | GHz | wake, typ, schematic | met |
+| function | >= 400 | 779.464 | mV | wake, fast temp=85, schematic | met |
 | amplitude_imbalance | <= 5.0 | 0.514228 | % | imb, typ sample 12, schematic | met (stretch) |
 | logic_bench | <= 0 | |  | logic | not measured |
 | logic_reset | <= 0 | |  | reset | not measured |
@@ -77,7 +79,7 @@ a periodic noise analysis.
 | ready_guard_ramp | <= 0 | 0.0 | ns | ramp, typ, schematic | met |
 | ready_recover_ramp | <= 1000 | 0.0 | ns | ramp, typ, schematic | met |
 | dead_tank_ready | <= 0 | 0.0 | ns | deadtank, typ, schematic | met |
-| dead_tank_ready_mismatch | <= 0 | | ns | deadtank | not measured |
+| dead_tank_ready_mismatch | <= 0 | 0.0 | ns | deadtank, typ sample 1, schematic | met |
 <!-- results:end -->
 
 ## 3. Pinout

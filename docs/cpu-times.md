@@ -28,7 +28,10 @@ Every bench with a budget is within it. The enpulse and ramp benches are the lon
 
 ## The whole run
 
-WHOLE_RUN
+`.ci/run` on a clean clone, with an empty HOME, on 2026-12-24 on this machine (8 cores): 16 min 46 s in all,
+124 CPU minutes; the sign-off run itself took 983 s (16 min 23 s) of it, within the 30 minutes of the architecture.
+It ran 110 bench decks (mismatch samples included) and the pn bench at three corners, and the planted detector
+fault reran the det rows in 22 s.
 
 The whole sign-off run keeps 8 cores busy for most of its time; its tail is the longest single runs (enpulse,
 ramp and the pn bench's last corner).
