@@ -2,8 +2,8 @@
 maize-tank: design review of the plan
 =======================================
 
-The plan was reviewed twice before and during the first circuit work, each time by reading the requirements and
-the plan and working concrete failing cases through them. The table keeps each case that held, its severity, the
+Two design reviews of the plan, one before and one during the first circuit work, read the requirements and the
+plan and worked concrete failing cases through them; nothing was simulated in them. The table keeps each case that held, its severity, the
 fix taken into the design, and the run or test that covers it. Results of those runs are in the review table of
 the docs folder and in signoff/pending.
 

@@ -2,7 +2,7 @@
 
 With the bias filters in place the estimate is -114 to -115 dBc/Hz at 1 MHz at every corner, 1.3 to 1.7 dB short
 of the specification's -116 dBc/Hz stretch at typical. The tail device's own noise through the ISF (-118.5 dBc/Hz)
-and the pairs (-121) now lead. Two ways to go further were looked at and not taken.
+and the pairs (-121) are now the largest terms. Two ways to go further were looked at and not taken.
 
 ## Longer tail device
 
