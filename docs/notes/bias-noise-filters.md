@@ -55,4 +55,5 @@ switch alone still made 2.7e-18 V^2/Hz of the 3.0e-18 at the tail gate. At 120 u
 The 4 pF of CVF is charged at wake by the 30 uA replica, and the NMOS pair cannot start before its gates are up,
 so READY now rises later: the wake bench at typical (`signoff sim signoff/maize_tank.toml wake --corner typ`) reads
 t_ready_ns 203.5, 210.1 at -20 C and 204.2 at 85 C, against 133 to 141 before, and f_err_at_ready_mhz 15.3, 19.8
-and 12.7 (9.6 to 14.1 before). Every wake row is met there. Slow and fast wake were not run.
+and 12.7 (9.6 to 14.1 before). Every wake row is met there. Slow and fast wake were not run for this note; the whole run of `.ci/run` on
+2026-12-24 ran them, with the shortened wake bench (review table).
