@@ -4,7 +4,7 @@
 
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-BLOCKS    := vco_core vco_buf amp_det wake_ctrl
+BLOCKS    := vco_core vco_bias vco_buf amp_det wake_ctrl
 CONFIG    := signoff/maize_tank.toml
 BUILD     := build
 
@@ -44,6 +44,23 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
 
+# ---- drawn core ----
+# The Magic script places the kit's device generators and draws the wiring;
+# the .mag files and the GDS are build outputs.
+KIT_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE  ?= /opt/eda/bin/python
+LAYOUT_GDS  := $(BUILD)/layout/vco_core.gds
+
+.PHONY: layout layout-png
+
+layout:
+	@mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(KIT_MAGICRC) $(abspath layout/vco_core.tcl) < /dev/null
+	@test -s $(LAYOUT_GDS) || { echo "layout: $(LAYOUT_GDS) was not written"; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_GDS) doc/vco_core_layout.png
+
 # ---- tests ----
 tcltest:
 	tclsh tests/all.tcl
@@ -56,6 +73,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test:
 	$(MAKE) check-schematics
 	$(MAKE) netlists
+	$(MAKE) layout
 	tclsh tests/all.tcl
 	@status=0; for c in $(CONFIGS); do \
 	  echo "==== signoff run $$c"; \

@@ -35,6 +35,7 @@ namespace eval pn {
         measure_cycles   4 \
         step_charge      {rb 100e-15 rg 20e-15 tail 100e-15 vctrl 1000e-15} \
         fixtures         spice/fixtures.spice \
+        wrapper          spice/vco_osc.spice \
         ngspice          ngspice]
 }
 
@@ -52,8 +53,37 @@ proc pn::note {text} {
 # Netlist roles
 # ==============================================================================
 
-# Bench net of a vco_core node: ports map to top-level nets, the rest are
-# reached through the instance as xcore.NODE.
+# The core and its bias as one circuit: the elements of each leaf under the
+# wrapper vco_osc, their nodes renamed to the wrapper's nets (a leaf's inner
+# node becomes INSTANCE.NODE) and their names to INSTANCE.NAME.
+proc pn::flatten {subckts wrapper} {
+    set top [dict get $subckts $wrapper]
+    set elements {}
+    foreach instance [dict get $top elements] {
+        set cell [string tolower [dict get $instance model]]
+        if {![dict exists $subckts $cell]} { error "$cell, used by $wrapper, is not in the netlist" }
+        set leaf [dict get $subckts $cell]
+        set prefix [string toupper [dict get $instance name]]
+        set map [dict create]
+        foreach port [dict get $leaf ports] net [dict get $instance nodes] {
+            dict set map [string toupper $port] [string toupper $net]
+        }
+        foreach element [dict get $leaf elements] {
+            set nodes {}
+            foreach node [dict get $element nodes] {
+                set key [string toupper $node]
+                lappend nodes [expr {[dict exists $map $key] ? [dict get $map $key] : "$prefix.$key"}]
+            }
+            dict set element nodes $nodes
+            dict set element name "$prefix.[dict get $element name]"
+            lappend elements $element
+        }
+    }
+    return [dict create ports [dict get $top ports] elements $elements]
+}
+
+# Bench net of a node of the flattened core: ports map to top-level nets, the
+# rest are reached through the instance as xcore.NODE.
 proc pn::core_net {core node} {
     set ports [dict get $core ports]
     set bench {vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b}
@@ -98,22 +128,30 @@ proc pn::roles {core} {
         set D [string toupper $drain]
         set S [string toupper $source]
         set G [string toupper $gate]
-        if {$D eq $S} {
+        if {$D eq $S && $D ni $tank} {
             # MOS capacitor: its gate is a varactor bias node
             if {$G ni $tank} { lappend rb $gate }
             continue
         }
         if {$D in $isf_nodes || $S in $isf_nodes} {
-            if {$D in $tank} {
+            if {$D in $tank || $S in $tank} {
                 set group pairs
                 if {[mos_type $element] eq "n" && $G ni $tank} { lappend rg $gate }
             } else {
                 set group tail
                 if {$G ni $tank} { lappend tail_gate $gate }
             }
-            lappend devices [dict create element $element group $group]
+            # units of one device share their bias, so one .noise serves all
+            set key [list [string toupper [dict get $element nodes]] [dict get $element model] \
+                [lsort -stride 2 [dict get $element params]]]
+            if {[dict exists $devices $key]} {
+                dict with devices $key { incr count }
+            } else {
+                dict set devices $key [dict create element $element group $group count 1]
+            }
         }
     }
+    set devices [dict values $devices]
     return [dict create tail $tail isf_nodes $isf_nodes devices $devices \
         slow [dict create rb [lsort -unique $rb] rg [lsort -unique $rg] tail [lsort -unique $tail_gate]]]
 }
@@ -160,6 +198,7 @@ proc pn::bench_circuit {context vctrl injections} {
         ".include \"$header\"" \
         ".include \"$netlist\"" \
         ".include \"$fixtures\"" \
+        ".include \"[file join $::pn_root [setting wrapper]]\"" \
         "" \
         "* ---- supplies, reference, control ----" \
         "VDD      vdd      0  \{vdd\}" \
@@ -177,7 +216,7 @@ proc pn::bench_circuit {context vctrl injections} {
         "xdrv4    pre_b     pre     vbench 0 sg13g2_inv_1" \
         "" \
         "* ---- core, buffer, tank inductor, divider ----" \
-        "xcore    vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b vco_core" \
+        "xcore    vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b vco_osc" \
         "xbuf     vdd 0 tankp tankn outp outn nbias bias_en bias_en_b vco_buf" \
         "xtank    tankp tankn tank_l" \
         "xdiv     outp outn vbench 0 div_load" \
@@ -620,6 +659,7 @@ proc pn::slow_deck {context means groups folder noisy_filter} {
         ".include \"[dict get $context header]\"" \
         ".include \"[dict get $context netlist]\"" \
         ".include \"[dict get $context fixtures]\"" \
+        ".include \"[file join $::pn_root [setting wrapper]]\"" \
         ".option sparse"]
     if {$noisy_filter} {
         lappend lines [dict get $context noisy_filter]
@@ -639,7 +679,7 @@ proc pn::slow_deck {context means groups folder noisy_filter} {
         "xdrv2    bias_en_b bias_en vbench 0 sg13g2_inv_1" \
         "xdrv3    pre       pre_in  vbench 0 sg13g2_buf_2" \
         "xdrv4    pre_b     pre     vbench 0 sg13g2_inv_1" \
-        "xcore    vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b vco_core" \
+        "xcore    vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b vco_osc" \
         "xbuf     vdd 0 tankp tankn outp outn nbias bias_en bias_en_b vco_buf" \
         "xdiv     outp outn vbench 0 div_load" \
         [format "VTP      tankp    0  dc %.6f" [dict get $means tankp]] \
@@ -725,12 +765,13 @@ proc pn::main {} {
 
     # ---- roles from the netlist ----
     set subckts [netlist::read_subckts $env(SIGNOFF_NETLIST)]
-    foreach cell {vco_core vco_buf} {
+    foreach cell {vco_core vco_bias vco_buf} {
         if {![dict exists $subckts $cell] || [llength [dict get $subckts $cell elements]] == 0} {
             error "$cell is missing or empty in $env(SIGNOFF_NETLIST)"
         }
     }
-    set core [dict get $subckts vco_core]
+    set wrapper [netlist::read_subckts [file join $root [setting wrapper]]]
+    set core [flatten [dict merge $subckts $wrapper] vco_osc]
     set roles [roles $core]
     if {[dict get $roles tail] eq {}} { error "no tail node found under the NMOS pair" }
     set tail_net [core_net $core [dict get $roles tail]]
@@ -923,9 +964,9 @@ proc pn::main {} {
         }
         set white [lmap row $rows {lindex $row 1}]
         set flicker [lmap row $rows {expr {max(0.0, [lindex $row 0] - [lindex $row 1])}}]
-        set term [expr {[measure::white_term $gammas $white] + [measure::flicker_term $gammas $flicker]}]
+        set term [expr {[dict get $device count] * ([measure::white_term $gammas $white] + [measure::flicker_term $gammas $flicker])}]
         dict set terms [dict get $device group] [expr {[dict get $terms [dict get $device group]] + $term}]
-        note [format "%-8s %-5s %7.1f dBc/Hz" [dict get $device element name] [dict get $device group] \
+        note [format "%-12s x%-3d %-5s %7.1f dBc/Hz" [dict get $device element name] [dict get $device count] [dict get $device group] \
             [measure::ssb_dbc $term $qmax $offset]]
         incr index
     }

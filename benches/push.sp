@@ -7,6 +7,7 @@ push: supply pushing at 2.44 GHz
 * the tune bench, so the numerical dispersion of the step cancels.
 
 .include $ROOT/spice/fixtures.spice
+.include $ROOT/spice/vco_osc.spice
 
 * ---- supplies and reference ----
 VBENCH  vbench  0  {vdd}
@@ -29,7 +30,7 @@ VCTL    vsrc    0  0.6
 xlf     vctrl   vsrc  loop_filter
 
 * ---- core, tank inductor, buffer and divider ----
-xcore   vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b vco_core
+xcore   vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b vco_osc
 xtank   tankp tankn tank_l
 xbuf    vdd 0 tankp tankn outp outn nbias bias_en bias_en_b vco_buf
 xdiv    outp outn vbench 0 div_load

@@ -8,6 +8,7 @@ tune: tuning range and buffered amplitude over VCTRL
 * The 4 ps step reads about 0.15% low against a 2 ps step.
 
 .include $ROOT/spice/fixtures.spice
+.include $ROOT/spice/vco_osc.spice
 
 .include $ROOT/benches/tune_rig.inc
 

@@ -7,6 +7,7 @@ tune_record: one tune point read early and late
 * from 380 to 388 ns. Not part of the sign-off rows: make tune-record.
 
 .include $ROOT/spice/fixtures.spice
+.include $ROOT/spice/vco_osc.spice
 
 .include $ROOT/benches/tune_rig.inc
 

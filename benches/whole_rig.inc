@@ -4,6 +4,7 @@
 * The including deck defines VDD, VBENCH and the enable source ENSRC.
 
 .include $ROOT/spice/fixtures.spice
+.include $ROOT/spice/vco_osc.spice
 .include $ROOT/spice/maize_tank.spice
 
 * ---- bench around the IP ----

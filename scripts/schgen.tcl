@@ -9,8 +9,10 @@
 set pdk_xschem [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech xschem]
 
 array set symbol_dir {
-    sg13_lv_nmos sg13g2_pr
-    sg13_lv_pmos sg13g2_pr
+    sg13_lv_nmos    sg13g2_pr
+    sg13_lv_pmos    sg13g2_pr
+    sg13_lv_rf_nmos sg13g2_pr
+    sg13_lv_rf_pmos sg13g2_pr
     rppd         sg13g2_pr
     cap_cmim     sg13g2_pr
 }
@@ -78,6 +80,10 @@ proc fmt {v} {
 
 proc instance_props {name model params extra} {
     switch -glob -- $model {
+        sg13_lv_rf_* {
+            regsub {_rf_} $model _ base
+            set props [list name=$name model=$base spiceprefix=X m=1 rfmode=1]
+        }
         sg13_lv_* {
             set props [list name=$name model=$model spiceprefix=X m=1]
         }

@@ -4,8 +4,8 @@
 
 .subckt maize_tank VDD VSS IREF VCTRL EN TANKP TANKN OUTP OUTN READY
 
-* core: pairs, varactors, tail mirror, bias and precharge switches
-xcore VDD VSS TANKP TANKN VCTRL IREF NBIAS BIAS_EN BIAS_EN_B PRE PRE_B vco_core
+* core: pairs, varactors and tail mirror with their slow bias
+xcore VDD VSS TANKP TANKN VCTRL IREF NBIAS BIAS_EN BIAS_EN_B PRE PRE_B vco_osc
 
 * output buffer into the divider
 xbuf  VDD VSS TANKP TANKN OUTP OUTN NBIAS BIAS_EN BIAS_EN_B vco_buf

@@ -33,6 +33,8 @@ dev MVOFF sg13_lv_nmos {D VBG G BIAS_EN_B S VSS B VSS}         {w=0.5u l=0.13u n
 dev CVB   cap_cmim     {c0 VBG c1 VSS}                         {w=10u l=10u}        "150 fF, keeps the common-mode kick of the gates off VBG"
 
 group "estimated wiring"
+dev CWTP  capa         {p TANKP m VSS}                         {value=20f}          "estimated tank wiring from the core to the buffer and the inductor pins"
+dev CWTN  capa         {p TANKN m VSS}                         {value=20f}          "estimated tank wiring from the core to the buffer and the inductor pins"
 dev CWOP  capa         {p OUTP m VSS}                          {value=10f}          "estimated output wiring to divider and detector"
 dev CWON  capa         {p OUTN m VSS}                          {value=10f}          "estimated output wiring to divider and detector"
 dev CWGP  capa         {p GP m VSS}                            {value=5f}           "estimated gate wiring"

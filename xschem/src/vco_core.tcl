@@ -1,75 +1,43 @@
 # ------------------------------------------------------------------------------
-# vco_core.tcl: complementary cross-coupled pairs, varactors, tail mirror
+# vco_core.tcl: drawn core, cross-coupled pairs, varactors, tail mirror
 # ------------------------------------------------------------------------------
-block vco_core {VDD VSS TANKP TANKN VCTRL IREF NBIAS BIAS_EN BIAS_EN_B PRE PRE_B}
+# Every device here is drawn in layout/vco_core.tcl. The tank devices use the
+# kit's RF model (rfmode=1), one instance for each unit that the layout places,
+# since the model's gate offset resistance is per instance.
+block vco_core {VDD VSS TANKP TANKN VCTRL GN1 GN2 VG1 VG2 IREF NBIAS TG}
+
+# ---- unit counts ----
+set pmos_units     6
+set nmos_units     5
+set varactor_units 16
 
 group "PMOS pair, DC cross-coupled"
-dev MP1   sg13_lv_pmos {D TANKP G TANKN S VDD B VDD}   {w=128u l=0.13u ng=64}  "gm 11 mS at 1 mA, equal to the NMOS gm through Cn; Vsg 0.63 V at ss, 1.14 V, -20 C leaves 0.51 V to the NMOS pair and tail"
-dev MP2   sg13_lv_pmos {D TANKN G TANKP S VDD B VDD}   {w=128u l=0.13u ng=64}  "matched to MP1"
+for {set i 1} {$i <= $pmos_units} {incr i} {
+    dev MP1_$i sg13_lv_rf_pmos {D TANKP G TANKN S VDD B VDD} {w=32u l=0.13u ng=16} "unit $i of $pmos_units: 192 um a side for 1.5 mA, gm within 8% of the NMOS gm through Cn; 2 um fingers"
+    dev MP2_$i sg13_lv_rf_pmos {D TANKN G TANKP S VDD B VDD} {w=32u l=0.13u ng=16} "matched to MP1_$i"
+}
 
 group "NMOS pair, cross-coupled through Cn"
-dev MN1   sg13_lv_nmos {D TANKP G GN1 S TAIL B VSS}    {w=84u l=0.13u ng=42}  "gm 12 mS at 1 mA, 88% of it through Cn, equal to the PMOS gm; 2 um fingers"
-dev MN2   sg13_lv_nmos {D TANKN G GN2 S TAIL B VSS}    {w=84u l=0.13u ng=42}  "matched to MN1"
-dev CN1   cap_cmim     {c0 TANKN c1 GN1}               {w=27u l=27u}          "1.1 pF, about eight times the gate load, so 88% of the swing reaches the gate"
-dev CN2   cap_cmim     {c0 TANKP c1 GN2}               {w=27u l=27u}          "matched to CN1"
-dev RG1   rppd         {P VBF M GN1}                   {w=0.5u l=19.4u body=VSS} "10 kohm: its thermal noise reaches both gates in common mode, 4kTR/4 a gate at 1 MHz; 40 uS differential load, 13 ns gate settling"
-dev RG2   rppd         {P VBF M GN2}                   {w=0.5u l=19.4u body=VSS} "matched to RG1"
+for {set i 1} {$i <= $nmos_units} {incr i} {
+    dev MN1_$i sg13_lv_rf_nmos {D TANKP G GN1 S TAIL B VSS} {w=28u l=0.13u ng=14} "unit $i of $nmos_units: 140 um a side, gm through Cn near the PMOS gm; 2 um fingers"
+    dev MN2_$i sg13_lv_rf_nmos {D TANKN G GN2 S TAIL B VSS} {w=28u l=0.13u ng=14} "matched to MN1_$i"
+}
+dev CN1 cap_cmim {c0 TANKN c1 GN1} {w=27u l=27u} "1.1 pF, about eight times the gate load, so 88% of the swing reaches the gate; bottom plate on the gate"
+dev CN2 cap_cmim {c0 TANKP c1 GN2} {w=27u l=27u} "matched to CN1"
 
 group "fixed tank capacitance"
-dev CT1   cap_cmim     {c0 TANKP c1 TANKN}             {w=15.3u l=15.3u}      "0.35 pF, with CT2 the fixed part of the 1.7 pF tank the pairs do not supply"
-dev CT2   cap_cmim     {c0 TANKN c1 TANKP}             {w=15.3u l=15.3u}      "CT1 mirrored, so each tank node carries one bottom plate"
+dev CT1 cap_cmim {c0 TANKP c1 TANKN} {w=13.3u l=13.3u} "the trim: with CT2 the fixed part of the tank that the pairs and varactors do not supply; centres the band between the slow and fast corners"
+dev CT2 cap_cmim {c0 TANKN c1 TANKP} {w=13.3u l=13.3u} "CT1 mirrored, so each tank node carries one bottom plate"
 
 group "varactors, AC-coupled"
-dev MV1   sg13_lv_pmos {D VCTRL G VGV1 S VCTRL B VCTRL} {w=710u l=0.25u ng=355} "2.2 pF in inversion; L 0.25 um keeps the channel loss low with a 2.5:1 C-V ratio"
-dev MV2   sg13_lv_pmos {D VCTRL G VGV2 S VCTRL B VCTRL} {w=710u l=0.25u ng=355} "matched to MV1"
-dev RS1   res          {P VGS1 M VGV1}                 {value=0.52}           "stated parasitic series R: channel 14.3 kohm/sq x 0.25/710/12 = 0.42, gate poly 8 ohm/sq x 2/0.25/3/355 = 0.06, wiring 0.02, total 0.52 ohm"
-dev RS2   res          {P VGS2 M VGV2}                 {value=0.52}           "matched to RS1"
-dev CC1   cap_cmim     {c0 TANKP c1 VGS1}              {w=66u l=66u}          "6.5 pF, three times the varactor maximum"
-dev CC2   cap_cmim     {c0 TANKN c1 VGS2}              {w=66u l=66u}          "matched to CC1"
-dev RB1   rppd         {P VB M VGS1}                   {w=0.5u l=1923u body=VSS} "1 Mohm, so its FM noise stays below the budget; VB centres the smeared C-V knee near 0.6 V of VCTRL"
-dev RB2   rppd         {P VB M VGS2}                   {w=0.5u l=1923u body=VSS} "matched to RB1"
-dev RSB1  rppd         {P VGS1 M VSB1}                 {w=0.5u l=5.6u body=VSS} "3 kohm in series with SB1: 28 ns settling, 0.16 mS while closed"
-dev SB1   sg13_lv_nmos {D VSB1 G PRE S VB B VSS}       {w=3u l=0.13u ng=1}    "precharge bypass of RB1; 250 ohm, so the swing does not rectify through it"
-dev RSB2  rppd         {P VGS2 M VSB2}                 {w=0.5u l=5.6u body=VSS} "matched to RSB1"
-dev SB2   sg13_lv_nmos {D VSB2 G PRE S VB B VSS}       {w=3u l=0.13u ng=1}    "matched to SB1"
+for {set i 1} {$i <= $varactor_units} {incr i} {
+    dev MV1_$i sg13_lv_rf_pmos {D VCTRL G VG1 S VCTRL B VCTRL} {w=30u l=0.25u ng=15} "unit $i of $varactor_units: 480 um a side covers the band with about 70 MHz to spare at each edge, keeping the tuning gain and its FM noise low; one RF instance a drawn unit, since the gate offset resistance is per instance; L 0.25 um keeps the channel loss low with a 2.5:1 C-V ratio"
+    dev MV2_$i sg13_lv_rf_pmos {D VCTRL G VG2 S VCTRL B VCTRL} {w=30u l=0.25u ng=15} "matched to MV1_$i"
+}
+dev CC1 cap_cmim {c0 TANKP c1 VG1} {w=66u l=66u} "6.5 pF, four times the varactor maximum; bottom plate on the varactor gate"
+dev CC2 cap_cmim {c0 TANKN c1 VG2} {w=66u l=66u} "matched to CC1"
 
-group "tail mirror and its filter"
-dev MREF  sg13_lv_nmos {D IREF G NBIAS S VSS B VSS}    {w=10u l=0.5u ng=2}    "reference diode, 10 uA per um"
-dev RNB   rppd         {P IREF M NBIAS}                {w=1u l=3.4u body=VSS} "closes the diode; carries no DC current, isolates the reference from gate kicks"
-dev RF    rppd         {P NBIAS M CFN}                 {w=0.5u l=3846u body=VSS} "2 Mohm with CF: 4 kHz corner; R x CF^2 sets its own noise at 1 MHz"
-dev CF    cap_cmim     {c0 CFN c1 VSS}                 {w=115u l=115u}        "20 pF, holds the bias in power-down"
-dev SFN   sg13_lv_nmos {D NBIAS G PRE S CFN B VSS}     {w=6u l=0.13u ng=3}    "precharge bypass of RF, NMOS half; 8 ns settling of CF"
-dev SFP   sg13_lv_pmos {D NBIAS G PRE_B S CFN B VDD}   {w=12u l=0.13u ng=6}   "PMOS half, since neither half alone conducts near NBIAS at slow"
-dev SEN   sg13_lv_nmos {D CFN G BIAS_EN S TG B VSS}    {w=120u l=0.13u ng=60} "connects CF to the tail gate while running; its channel noise reaches the tail gate unfiltered, and at ss, 1.14 V, -20 C it barely turns on, so it is wide"
-dev SEP   sg13_lv_pmos {D CFN G BIAS_EN_B S TG B VDD}  {w=4u l=0.13u ng=1}    "PMOS half of the enable switch"
-dev SPD   sg13_lv_nmos {D TG G BIAS_EN_B S VSS B VSS}  {w=1u l=0.13u ng=1}    "tail gate to VSS in power-down, CF keeps its charge"
-dev MTAIL sg13_lv_nmos {D TAIL G TG S VSS B VSS}       {w=200u l=0.5u ng=40}  "1:20 from MREF for 2.0 mA; 5 um fingers as MREF"
+group "tail mirror"
+dev MREF  sg13_lv_nmos {D IREF G NBIAS S VSS B VSS} {w=10u l=0.5u ng=2}  "reference diode, 10 uA per um; drawn at the centre of MTAIL"
+dev MTAIL sg13_lv_nmos {D TAIL G TG S VSS B VSS}    {w=300u l=0.5u ng=60} "1:30 from MREF for 3.0 mA, which the start-up margin needs with the RF losses; 5 um fingers as MREF"
 
-group "gate bias replica"
-dev MRS   sg13_lv_nmos {D RP G TG S VSS B VSS}         {w=3u l=0.5u ng=1}     "30 uA from the switched tail gate, off in power-down"
-dev MPD   sg13_lv_pmos {D RP G RP S VDD B VDD}         {w=32u l=1u ng=8}      "PMOS mirror input, matched to MPM"
-dev MPM   sg13_lv_pmos {D VBN G RP S VDD B VDD}        {w=32u l=1u ng=8}      "sources 30 uA into the replica; near weak inversion, so it stays saturated with 0.14 V across it at ss, 1.14 V, -20 C"
-dev MPOFF sg13_lv_pmos {D RP G BIAS_EN S VDD B VDD}    {w=0.5u l=0.13u ng=1}  "holds the PMOS mirror off in power-down"
-dev MBOFF sg13_lv_nmos {D VBN G BIAS_EN_B S VSS B VSS} {w=0.5u l=0.13u ng=1}  "VBN to VSS in power-down"
-dev MNR   sg13_lv_nmos {D VBN G VBN S VX B VSS}        {w=1u l=0.13u ng=1}    "one pair finger at 2.5 times its current density: VBN = Vgs + VX, so the tail sits 75 mV above VX"
-dev RX    rppd         {P VX M VSS}                    {w=0.5u l=15u body=VSS} "7.9 kohm: VX 0.23 V, the tail at Vdsat + 115 mV at ss, 1.14 V, -20 C"
-
-group "gate bias filter"
-dev RVF   rppd         {P VBN M VBF}                   {w=0.5u l=2885u body=VSS} "1.5 Mohm with CVF: 27 kHz corner for the replica's flicker noise; R x CVF^2 keeps its own noise 13 dB under the RG term"
-dev CVF   cap_cmim     {c0 VBF c1 VSS}                 {w=51.6u l=51.6u}      "4 pF; the 30 uA replica charges it within about 80 ns at wake"
-dev SVN   sg13_lv_nmos {D VBN G PRE S VBF B VSS}       {w=2u l=0.13u ng=1}    "precharge bypass of RVF, NMOS half; no swing at VBF, so no series resistor"
-dev SVP   sg13_lv_pmos {D VBN G PRE_B S VBF B VDD}     {w=4u l=0.13u ng=1}    "PMOS half"
-dev MFOFF sg13_lv_nmos {D VBF G BIAS_EN_B S VSS B VSS} {w=0.5u l=0.13u ng=1}  "VBF and the NMOS pair gates to VSS in power-down, so the pair stacks off on the tail and cuts its leakage"
-
-group "varactor gate bias"
-dev MVB   sg13_lv_nmos {D VDD G NBIAS S VB B VSS}      {w=6u l=0.5u ng=1}     "follower at 1/6 of the reference density: VB = V(NBIAS) - Vgs, 0.16 V typical, 0.14 to 0.18 V over corners, 0.02 V/V of the supply"
-dev MVS   sg13_lv_nmos {D VB G TG S VSS B VSS}         {w=1u l=0.5u ng=1}     "10 uA follower sink from the switched tail gate, off in power-down"
-
-group "estimated wiring"
-dev CWTP  capa         {p TANKP m VSS}                 {value=50f}            "estimated tank wiring to pairs, Cc, buffer and pads"
-dev CWTN  capa         {p TANKN m VSS}                 {value=50f}            "estimated tank wiring to pairs, Cc, buffer and pads"
-dev CWG1  capa         {p GN1 m VSS}                   {value=5f}             "estimated gate wiring"
-dev CWG2  capa         {p GN2 m VSS}                   {value=5f}             "estimated gate wiring"
-dev CWV1  capa         {p VGS1 m VSS}                  {value=10f}            "estimated varactor gate wiring"
-dev CWV2  capa         {p VGS2 m VSS}                  {value=10f}            "estimated varactor gate wiring"
-dev CWT   capa         {p TAIL m VSS}                  {value=20f}            "estimated tail wiring"

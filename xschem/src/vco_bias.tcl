@@ -1,0 +1,52 @@
+# ------------------------------------------------------------------------------
+# vco_bias.tcl: slow bias of the core, filters and precharge switches
+# ------------------------------------------------------------------------------
+block vco_bias {VDD VSS IREF NBIAS TG GN1 GN2 VG1 VG2 BIAS_EN BIAS_EN_B PRE PRE_B}
+
+group "reference"
+dev RNB   rppd         {P IREF M NBIAS}                {w=1u l=3.4u body=VSS} "closes the reference diode; carries no DC current, isolates the reference from gate kicks"
+
+group "NMOS pair gate bias"
+dev RG1   rppd         {P VBF M GN1}                   {w=0.5u l=19.4u body=VSS} "10 kohm: its thermal noise reaches both gates in common mode, 4kTR/4 a gate at 1 MHz; 40 uS differential load, 13 ns gate settling"
+dev RG2   rppd         {P VBF M GN2}                   {w=0.5u l=19.4u body=VSS} "matched to RG1"
+
+group "varactor gate bias"
+dev RB1   rppd         {P VB M VG1}                    {w=0.5u l=1923u body=VSS} "1 Mohm, so its FM noise stays below the budget; VB centres the smeared C-V knee near 0.6 V of VCTRL"
+dev RB2   rppd         {P VB M VG2}                    {w=0.5u l=1923u body=VSS} "matched to RB1"
+dev RSB1  rppd         {P VG1 M VSB1}                  {w=0.5u l=5.6u body=VSS} "3 kohm in series with SB1: 28 ns settling, 0.16 mS while closed"
+dev SB1   sg13_lv_nmos {D VSB1 G PRE S VB B VSS}       {w=3u l=0.13u ng=1}    "precharge bypass of RB1; 250 ohm, so the swing does not rectify through it"
+dev RSB2  rppd         {P VG2 M VSB2}                  {w=0.5u l=5.6u body=VSS} "matched to RSB1"
+dev SB2   sg13_lv_nmos {D VSB2 G PRE S VB B VSS}       {w=3u l=0.13u ng=1}    "matched to SB1"
+dev MVB   sg13_lv_nmos {D VDD G NBIAS S VB B VSS}      {w=6u l=0.5u ng=1}     "follower at 1/6 of the reference density: VB = V(NBIAS) - Vgs, 0.16 V typical, 0.14 to 0.18 V over corners, 0.02 V/V of the supply"
+dev MVS   sg13_lv_nmos {D VB G TG S VSS B VSS}         {w=1u l=0.5u ng=1}     "10 uA follower sink from the switched tail gate, off in power-down"
+
+group "tail gate filter and switches"
+dev RF    rppd         {P NBIAS M CFN}                 {w=0.5u l=3846u body=VSS} "2 Mohm with CF: 4 kHz corner; R x CF^2 sets its own noise at 1 MHz"
+dev CF    cap_cmim     {c0 CFN c1 VSS}                 {w=115u l=115u}        "20 pF, holds the bias in power-down"
+dev SFN   sg13_lv_nmos {D NBIAS G PRE S CFN B VSS}     {w=6u l=0.13u ng=3}    "precharge bypass of RF, NMOS half; 8 ns settling of CF"
+dev SFP   sg13_lv_pmos {D NBIAS G PRE_B S CFN B VDD}   {w=12u l=0.13u ng=6}   "PMOS half, since neither half alone conducts near NBIAS at slow"
+dev SEN   sg13_lv_nmos {D CFN G BIAS_EN S TG B VSS}    {w=120u l=0.13u ng=60} "connects CF to the tail gate while running; its channel noise reaches the tail gate unfiltered, and at ss, 1.14 V, -20 C it barely turns on, so it is wide"
+dev SEP   sg13_lv_pmos {D CFN G BIAS_EN_B S TG B VDD}  {w=4u l=0.13u ng=1}    "PMOS half of the enable switch"
+dev SPD   sg13_lv_nmos {D TG G BIAS_EN_B S VSS B VSS}  {w=1u l=0.13u ng=1}    "tail gate to VSS in power-down, CF keeps its charge"
+
+group "gate bias replica"
+dev MRS   sg13_lv_nmos {D RP G TG S VSS B VSS}         {w=3u l=0.5u ng=1}     "30 uA from the switched tail gate, off in power-down"
+dev MPD   sg13_lv_pmos {D RP G RP S VDD B VDD}         {w=32u l=1u ng=8}      "PMOS mirror input, matched to MPM"
+dev MPM   sg13_lv_pmos {D VBN G RP S VDD B VDD}        {w=32u l=1u ng=8}      "sources 30 uA into the replica; near weak inversion, so it stays saturated with 0.14 V across it at ss, 1.14 V, -20 C"
+dev MPOFF sg13_lv_pmos {D RP G BIAS_EN S VDD B VDD}    {w=0.5u l=0.13u ng=1}  "holds the PMOS mirror off in power-down"
+dev MBOFF sg13_lv_nmos {D VBN G BIAS_EN_B S VSS B VSS} {w=0.5u l=0.13u ng=1}  "VBN to VSS in power-down"
+dev MNR   sg13_lv_nmos {D VBN G VBN S VX B VSS}        {w=1u l=0.13u ng=1}    "one pair finger at 2.5 times its current density: VBN = Vgs + VX, so the tail sits 75 mV above VX"
+dev RX    rppd         {P VX M VSS}                    {w=0.5u l=15u body=VSS} "7.9 kohm: VX 0.23 V, the tail at Vdsat + 115 mV at ss, 1.14 V, -20 C"
+
+group "gate bias filter"
+dev RVF   rppd         {P VBN M VBF}                   {w=0.5u l=2885u body=VSS} "1.5 Mohm with CVF: 27 kHz corner for the replica's flicker noise; R x CVF^2 keeps its own noise 13 dB under the RG term"
+dev CVF   cap_cmim     {c0 VBF c1 VSS}                 {w=51.6u l=51.6u}      "4 pF; the 30 uA replica charges it within about 80 ns at wake"
+dev SVN   sg13_lv_nmos {D VBN G PRE S VBF B VSS}       {w=2u l=0.13u ng=1}    "precharge bypass of RVF, NMOS half; no swing at VBF, so no series resistor"
+dev SVP   sg13_lv_pmos {D VBN G PRE_B S VBF B VDD}     {w=4u l=0.13u ng=1}    "PMOS half"
+dev MFOFF sg13_lv_nmos {D VBF G BIAS_EN_B S VSS B VSS} {w=0.5u l=0.13u ng=1}  "VBF and the NMOS pair gates to VSS in power-down, so the pair stacks off on the tail and cuts its leakage"
+
+group "estimated wiring"
+dev CWG1  capa         {p GN1 m VSS}                   {value=5f}             "estimated gate wiring to the core"
+dev CWG2  capa         {p GN2 m VSS}                   {value=5f}             "estimated gate wiring to the core"
+dev CWV1  capa         {p VG1 m VSS}                   {value=10f}            "estimated varactor gate wiring to the core"
+dev CWV2  capa         {p VG2 m VSS}                   {value=10f}            "estimated varactor gate wiring to the core"
