@@ -23,7 +23,7 @@ namespace eval pn {
         phases           16 \
         jobs             4 \
         t_precharge      30e-9 \
-        t_snapshot       40e-9 \
+        t_settled        40e-9 \
         window           5e-9 \
         periods_after    24 \
         step             2e-12 \
@@ -167,27 +167,30 @@ proc pn::node_gamma {isf node k} {
 # Decks
 # ==============================================================================
 
-# Charge pulse: sin^2 shape of width impulse_width centred on center. The
-# resumed run takes no breakpoints from its sources, so the pulse is smooth
-# and spans several time steps, which delivers its charge whatever the step.
-proc pn::pwl_source {name net center charge} {
+# Charge pulses: sin^2 shape of width impulse_width centred on each of
+# centers. The pulse is smooth and spans several time steps, which delivers
+# its charge whatever the step.
+proc pn::pwl_source {name net centers charge} {
     set width [setting impulse_width]
     set points [setting impulse_points]
-    set start [expr {$center - 0.5 * $width}]
     set height [expr {2.0 * $charge / $width}]
     set pi [expr {acos(-1.0)}]
     set pairs [list 0 0]
-    for {set i 0} {$i <= $points} {incr i} {
-        set share [expr {double($i) / $points}]
-        lappend pairs [format %.6e [expr {$start + $share * $width}]] \
-            [format %.6e [expr {$height * sin($pi * $share) ** 2}]]
+    foreach center [lsort -real $centers] {
+        set start [expr {$center - 0.5 * $width}]
+        for {set i 0} {$i <= $points} {incr i} {
+            set share [expr {double($i) / $points}]
+            lappend pairs [format %.6e [expr {$start + $share * $width}]] \
+                [format %.6e [expr {$height * sin($pi * $share) ** 2}]]
+        }
     }
     return [format "%-12s 0 %-14s pwl(%s)" $name $net [join $pairs]]
 }
 
 # Bench circuit: core, buffer, tank inductor, divider load, loop filter and
 # reference, EN and PRE from kit cells on VBENCH. injections: list of
-# {name net start peak}; every run from one snapshot has the same list.
+# {name net centers charge}; every run has the same sources, so runs are
+# alike up to their first pulse.
 proc pn::bench_circuit {context vctrl injections} {
     set header [dict get $context header]
     set netlist [dict get $context netlist]
@@ -220,10 +223,6 @@ proc pn::bench_circuit {context vctrl injections} {
         "xbuf     vdd 0 tankp tankn outp outn nbias bias_en bias_en_b vco_buf" \
         "xtank    tankp tankn tank_l" \
         "xdiv     outp outn vbench 0 div_load" \
-        "" \
-        "* ---- handle for a temperature update after snload ----" \
-        ".model   pn_handle d(is=1e-14)" \
-        "DHANDLE  0 0 pn_handle" \
         "" \
         "* ---- start-up kick, 10 fC ----" \
         "IKICK    tankn tankp pulse(0 50u 0.1n 20p 20p 0.18n 1)" \
@@ -302,11 +301,11 @@ proc pn::log_clean {path} {
 }
 
 # ==============================================================================
-# Tuning: one transient a point, each ending in a snapshot
+# Tuning: one transient a point from power-up
 # ==============================================================================
 
 proc pn::blank_injections {context} {
-    set center [expr {[setting t_snapshot] + 1e-9}]
+    set center [expr {[setting t_settled] + 1e-9}]
     set result {}
     foreach {name net} [dict get $context injection_nets] {
         lappend result [list $name $net $center 0.0]
@@ -328,18 +327,13 @@ proc pn::tune_point {context vctrl label} {
     file mkdir $folder
     set circuit [file join $folder circuit.sp]
     write_file $circuit [bench_circuit $context $vctrl [blank_injections $context]]
-    set t_s [setting t_snapshot]
-    set t_end [expr {$t_s + [setting periods_after] / [setting target]}]
-    set saves [join [lmap net [saved_nets $context] {format "v(%s)" $net}]]
     write_file [file join $folder run.sp] [join [list \
         "* pn tuning point VCTRL = $vctrl V" \
         ".control" \
         "set num_threads=1" \
         "source $circuit" \
-        "save $saves" \
-        [format "stop when time > %.6e" $t_s] \
-        [format "tran %.3e %.6e 0 %.3e" [setting step] $t_end [setting max_step]] \
-        "snsave [file join $folder snapshot.dat]" \
+        "save v(tankp) v(tankn)" \
+        [format "tran %.3e %.6e 0 %.3e" [setting step] [setting t_settled] [setting max_step]] \
         "let vd = v(tankp) - v(tankn)" \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -358,9 +352,6 @@ proc pn::tune_result {folder} {
     set from [expr {$to - [setting window]}]
     set f [measure::frequency $time $vd $from $to]
     set amplitude [measure::amplitude $time $vd $from $to]
-    if {![file exists [file join $folder snapshot.dat]]} {
-        error "no snapshot in $folder"
-    }
     return [dict create f $f amplitude $amplitude folder $folder]
 }
 
@@ -420,27 +411,25 @@ proc pn::tune {context} {
 }
 
 # ==============================================================================
-# Runs from the snapshot
+# Runs from power-up
 # ==============================================================================
 
-proc pn::resume_run {context label injections outputs} {
+# The kit's RF MOS model keeps non-quasi-static state that ngspice's snapshot
+# does not restore (a resumed run stops with a time step too small), so every
+# run starts from power-up; runs are alike up to their first charge pulse.
+proc pn::full_run {context label injections outputs t_end} {
     set folder [file join [dict get $context dir] $label]
     file mkdir $folder
     set circuit [file join $folder circuit.sp]
     write_file $circuit [bench_circuit $context [dict get $context vctrl] $injections]
-    set snapshot [file join [dict get $context snapshot] snapshot.dat]
     set vectors [join [lmap net $outputs {format "v(%s)" $net}]]
-    # The title must hold 'script' for snload to accept a circuit after it.
-    # snload computes device temperatures before it restores the circuit
-    # temperature, so every device would run at 27 C; altermod on a model
-    # with the circuit under way calls the temperature update again.
     write_file [file join $folder run.sp] [join [list \
-        "* pn resume script $label" \
+        "* pn run $label" \
         ".control" \
         "set num_threads=1" \
-        "snload $circuit $snapshot" \
-        "altermod pn_handle is = 1e-14" \
-        "resume" \
+        "source $circuit" \
+        "save v(tankp) v(tankn) $vectors" \
+        [format "tran %.3e %.6e 0 %.3e" [setting step] $t_end [setting max_step]] \
         "let vd = v(tankp) - v(tankn)" \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -814,17 +803,19 @@ proc pn::main {} {
     set tuned [tune $context]
     set f_tuned [dict get $tuned f]
     dict set context vctrl [dict get $tuned v]
-    dict set context snapshot [dict get $tuned folder]
     dict set context f0 $f_tuned
     note [format "tuned: %.5f GHz at VCTRL %.4f V" [expr {$f_tuned / 1e9}] [dict get $tuned v]]
 
-    # ---- 2. reference run from the snapshot ----
+    # ---- 2. reference run, long enough for every impulse ----
+    set phases [setting phases]
+    set spacing [expr {[setting settle_cycles] + [setting measure_cycles] + 1}]
+    set t_s [setting t_settled]
+    set t_reference [expr {$t_s + (3 + $phases * $spacing + $spacing) / $f_tuned}]
     set blank [blank_injections $context]
-    run_all [list [resume_run $context reference $blank [saved_nets $context]]]
+    run_all [list [full_run $context reference $blank [saved_nets $context] $t_reference]]
     set reference [read_run [file join $dir reference]]
     set time [measure::column $reference time]
     set vd [measure::column $reference vd]
-    set t_s [lindex $time 0]
     set t_end [lindex $time end]
     set f0 [measure::frequency $time $vd $t_s $t_end]
     set period [expr {1.0 / $f0}]
@@ -835,9 +826,13 @@ proc pn::main {} {
     set qmax [expr {$capacitance * $amplitude}]
     set charge [expr {[setting charge_share] * $qmax}]
     dict set context f0 $f0
-    set from [expr {$t_first + [setting settle_cycles] * $period}]
-    set to [expr {$from + [setting measure_cycles] * $period + 0.5 * $period}]
-    if {$to > $t_end} { error "resumed run too short for the measure window" }
+    # impulse k of a run at phase k / phases, spacing cycles after the one before
+    set impulses {}
+    for {set k 0} {$k < $phases} {incr k} {
+        lappend impulses [expr {$t_first + ($k * $spacing + double($k) / $phases) * $period}]
+    }
+    set t_isf [expr {[lindex $impulses end] + $spacing * $period}]
+    if {$t_isf > $t_end} { error "reference run too short for the last impulse's window" }
     note [format "reference: %.5f GHz, %.1f mV peak differential, C %.3f pF, q_max %.3f pC" \
         [expr {$f0 / 1e9}] [expr {$amplitude * 1e3}] [expr {$capacitance * 1e12}] [expr {$qmax * 1e12}]]
 
@@ -849,26 +844,21 @@ proc pn::main {} {
         dict set means $net [measure::window_mean $time [measure::column $reference v($net)] [lindex $edges 0] [lindex $edges end]]
     }
 
-    # ---- 3. charge impulses at phases, and slow-node steps ----
-    set phases [setting phases]
+    # ---- 3. charge impulses at every phase, one run a node, and slow-node steps ----
     set runs {}
-    set labels {}
     foreach {source net} {IINJP tankp IINJN tankn IINJT tail} {
-        for {set k 0} {$k < $phases} {incr k} {
-            set injections {}
-            foreach item $blank {
-                lassign $item name item_net center zero
-                if {$name eq $source} {
-                    set center [expr {$t_first + $k * $period / $phases}]
-                    lappend injections [list $name $item_net $center $charge]
-                } else {
-                    lappend injections $item
-                }
+        set injections {}
+        foreach item $blank {
+            lassign $item name item_net center zero
+            if {$name eq $source} {
+                lappend injections [list $name $item_net $impulses $charge]
+            } else {
+                lappend injections $item
             }
-            set label isf_${net}_$k
-            lappend runs [resume_run $context $label $injections {}]
         }
+        lappend runs [full_run $context isf_$net $injections {} $t_isf]
     }
+    set t_step [expr {$t_s + [setting periods_after] * $period}]
     dict for {group nets} $slow_groups {
         set step_charge [dict get [setting step_charge] $group]
         set injections {}
@@ -880,20 +870,24 @@ proc pn::main {} {
                 lappend injections $item
             }
         }
-        lappend runs [resume_run $context step_$group $injections $nets]
+        lappend runs [full_run $context step_$group $injections $nets $t_step]
     }
     run_all $runs
 
-    # ISF from the settled phase shift
+    # ISF from the settled phase shift that each impulse adds
     set isf [dict create]
     foreach {net node} [list tankp TANKP tankn TANKN tail [string toupper [dict get $roles tail]]] {
+        set table [read_run [file join $dir isf_$net]]
         set gammas {}
-        for {set k 0} {$k < $phases} {incr k} {
-            set table [read_run [file join $dir isf_${net}_$k]]
+        set before 0.0
+        foreach impulse $impulses {
+            set from [expr {$impulse + [setting settle_cycles] * $period}]
+            set to [expr {$from + [setting measure_cycles] * $period + 0.5 * $period}]
             set shifts [crossing_shifts $reference $table $from $to]
             set delay [measure::mean [lmap pair $shifts {lindex $pair 1}]]
-            set phase [measure::phase_shift $delay $f0]
+            set phase [measure::phase_shift [expr {$delay - $before}] $f0]
             lappend gammas [expr {$phase / ($charge / $qmax)}]
+            set before $delay
         }
         dict set isf $node $gammas
     }
@@ -905,7 +899,7 @@ proc pn::main {} {
     # slow-node gains K = df / dV from the charge steps
     set gains [dict create]
     set step_from [expr {$t_first + 4 * $period}]
-    set step_to [expr {$t_end - 0.5 * $period}]
+    set step_to [expr {$t_step - 0.5 * $period}]
     dict for {group nets} $slow_groups {
         set table [read_run [file join $dir step_$group]]
         set shifts [crossing_shifts $reference $table $step_from $step_to]

@@ -125,3 +125,57 @@ Second review
      - high
      - BIAS_EN = EN or delayed EN; the detector is cleared from the undelayed EN.
      - enpulse bench: pulses of 0.5, 1, 1.5 and 2 ns around the release delay, and 20 and 300 ns
+
+Review of the first whole circuit
+=================================
+
+A third review read the specification, the plan, the netlists, the benches and a finished clean-clone run of the
+first whole circuit, and checked each case with short simulations of the gm bench at the slow corner and one long
+transient at typ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - With the kit's RF MOS model (gate and body resistance, non-quasi-static channel) the varactors and pairs
+       lose far more than the stated series resistance, and the start-up ratio falls to about 2 at slow, 85 C.
+     - high
+     - Tank devices on the RF model in every bench, one instance for each drawn unit; core current 3.0 mA, pairs
+       widened, varactor cut to 16 units a side; the drawn units merged back after extraction.
+     - gm bench at slow (startup_margin and its mismatch row); core row of the drawn core (core_startup_margin)
+   * - R14
+     - The gm bench judged every control point at 2.44 GHz, where the tank does not resonate once VCTRL moves it,
+       flattering the ratio by about 8%.
+     - medium
+     - Each point's net conductance is read at the zero of the admittance's imaginary part.
+     - gm bench (prints the resonance of each point)
+   * - R15
+     - Tank parasitics eat the margin at the high band edge; the MIM bottom plates were in no schematic, and a
+       VSS return shared by the tail mirror moves the frequency.
+     - medium
+     - Tank nets mirrored and never crossing, capacitors outside the trunks, CT as the trim re-sized after
+       extraction; Kelvin source return for the tail mirror.
+     - tune rows on the extracted core; DRC and LVS of the drawn core
+   * - R16
+     - The threshold's mismatch row ran its samples at the typical corner only.
+     - medium
+     - The row runs its samples at every corner and both temperature ends.
+     - det bench, 12 samples at each corner and temperature end (ready_threshold_mismatch)
+   * - R17
+     - No bench showed the divider dividing, the full tuning-gain sign, or the voltage across the core devices.
+     - medium
+     - The wake bench prints the divider's output frequency; a stress record lists the largest voltage across
+       each core device; the full-range tuning-gain record comes with the model.
+     - wake bench (f_div_ghz); make stress
+   * - R18
+     - The frequency drifts by about 13 MHz over microseconds after READY, following the varactor gate behind
+       its 1 Mohm.
+     - medium
+     - The precharged level of the varactor gates is made equal to the running one.
+     - make long-wake, recorded in the varactor-gate drift note

@@ -70,9 +70,9 @@ if {[llength $argv] < 1 || [llength $argv] > 2} {
     puts stderr "usage: tclsh scripts/ihp_rules.tcl LAYOUT.gds ?REPORT.lyrdb?"
     exit 2
 }
-set layout [lindex $argv 0]
+set layout [file normalize [lindex $argv 0]]
 if {[llength $argv] == 2} {
-    set report [lindex $argv 1]
+    set report [file normalize [lindex $argv 1]]
 } else {
     set report "[file rootname $layout].rules.lyrdb"
 }

@@ -10,7 +10,7 @@
 # in transient, so the fingers of each drawn unit are merged back into the one
 # device that the layout placed. A unit is one subcell of the hierarchical
 # extraction: fingers are merged only inside one subcell, never across units.
-# Every parasitic capacitor is kept. The RF flag of a merged device is taken
+# Every parasitic capacitor is kept but those of zero value. The RF flag of a merged device is taken
 # from the schematic device with the same terminals and length.
 
 set merge_root [file dirname [file dirname [file normalize [info script]]]]
@@ -100,6 +100,7 @@ proc merge::flatten {subckts cell prefix map} {
             lappend result {*}[flatten $subckts $model "$prefix${name}_" $inner]
             continue
         }
+        if {$kind eq "C" && [number [dict get $element model]] == 0} continue
         dict set element nodes $nodes
         set name [dict get $element name]
         dict set element name "[string index $name 0]$prefix[string range $name 1 end]"
@@ -164,11 +165,16 @@ proc merge::main {extracted schematic cell out} {
             lassign [string toupper [dict get $element nodes]] drain gate source body
             set params [dict get $element params]
             set key [list [lsort [list $drain $source]] $gate $body [number [dict get $params l]]]
-            if {![dict exists $rf $key]} {
+            if {$drain eq $gate && $source eq $gate} {
+                # shorted dummy at an array end: kept for its capacitance
+                set flag 0
+            } elseif {[dict exists $rf $key]} {
+                set flag [dict get $rf $key]
+            } else {
                 error "[dict get $element name] ($key) has no schematic device of the same terminals and length"
             }
             dict set params pre_layout 0
-            dict set params rfmode [dict get $rf $key]
+            dict set params rfmode $flag
             dict set element params $params
             incr mos
         }

@@ -88,6 +88,18 @@ test pulse-blank {a blank pulse keeps the same points, all zero} -body {
          [expr {[tcl::mathfunc::max {*}[lmap {t i} $blank {expr {abs($i)}}]] == 0}]
 } -result {1 1}
 
+test pulse-train {pulses at several times each deliver the charge, in time order} -body {
+    set points [pulse_points [pn::pwl_source IINJP tankp {50e-9 40e-9} 12e-15]]
+    set charge 0.0
+    set ordered 1
+    foreach {t0 i0} [lrange $points 0 end-2] {t1 i1} [lrange $points 2 end] {
+        if {$t1 eq {}} break
+        if {$t1 < $t0} { set ordered 0 }
+        set charge [expr {$charge + 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
+    }
+    list $ordered [expr {abs($charge / 24e-15 - 1) < 1e-4}]
+} -result {1 1}
+
 # ---- phase shifts against the reference ----
 proc sine_table {shift {stretch 1.0}} {
     set time {}
