@@ -11,7 +11,8 @@ BUILD     := build
 NETLISTS  := $(BLOCKS:%=$(BUILD)/xschem/%.spice)
 REGEN     := $(BLOCKS:%=$(BUILD)/schgen/%.sch)
 
-.PHONY: all netlists schematics check-schematics tcltest test results tune-record cputime clean
+.PHONY: all netlists schematics check-schematics layout merged rules layout-png tcltest test results \
+        tune-record stress long-wake cputime clean
 
 # ---- whole circuit at typical ----
 all: netlists
@@ -61,6 +62,34 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_GDS) doc/vco_core_layout.png
 
+# ---- drawn core ----
+# The layout is drawn anew on every call (under two seconds), so a patched
+# script in a copy of the project is always the one drawn.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT  := $(BUILD)/layout/vco_core.gds
+MERGED  := $(BUILD)/merged/vco_core.spice
+
+layout:
+	@mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco_core.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s $(LAYOUT) || { echo "no $(LAYOUT)"; exit 1; }
+
+# Hierarchical extraction, each drawn unit merged into one device
+merged: layout $(BUILD)/xschem/vco_core.spice
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../scripts/extract_core.tcl > extract.log 2>&1 \
+	  || { tail -20 extract.log; exit 1; }
+	@mkdir -p $(dir $(MERGED))
+	tclsh scripts/merge_units.tcl $(BUILD)/layout/vco_core.hier.spice $(BUILD)/xschem/vco_core.spice vco_core $(MERGED)
+
+# The specification's two IHP rules, measured by the project's own script
+rules: layout
+	tclsh scripts/ihp_rules.tcl $(LAYOUT)
+
+# Picture of the layout for the docs (committed)
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) doc/vco_core_layout.png
+
 # ---- tests ----
 tcltest:
 	tclsh tests/all.tcl
@@ -73,6 +102,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test:
 	$(MAKE) check-schematics
 	$(MAKE) netlists
+	$(MAKE) merged
+	$(MAKE) rules
 	$(MAKE) layout
 	tclsh tests/all.tcl
 	@status=0; for c in $(CONFIGS); do \
@@ -92,6 +123,19 @@ results:
 # One long tune run a corner against the tune bench's short reading
 tune-record: netlists
 	@for c in typ slow fast; do signoff sim $(CONFIG) tune_record --corner $$c || exit 1; done
+
+# Largest voltage across each core device, against the kit's rating
+stress: netlists
+	@for c in typ slow fast; do signoff sim $(CONFIG) stress --corner $$c || exit 1; done
+
+# Frequency from READY to 5 us after enable; about an hour a corner
+long-wake: netlists
+	@for c in typ slow fast; do signoff sim $(CONFIG) long_wake --corner $$c || exit 1; done
+
+# Shortest bench of each block once at each crossing of the ranges, outside CI
+.PHONY: crossings
+crossings: netlists merged
+	tclsh scripts/crossings.tcl $(CONFIG) $(BUILD)/crossings $(BUILD)/crossings/runs docs/crossings.md
 
 # CPU time of each bench at one corner, without mismatch samples; run with -j
 CPU_BENCHES := gm tune wake det pd imb push pn enpulse ramp deadtank

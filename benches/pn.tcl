@@ -128,6 +128,10 @@ proc pn::roles {core} {
         set D [string toupper $drain]
         set S [string toupper $source]
         set G [string toupper $gate]
+        if {$D eq $S && ($G in $ground || $G eq $D)} {
+            # shorted dummy at an array end: no bias node and no noise source
+            continue
+        }
         if {$D eq $S && $D ni $tank} {
             # MOS capacitor: its gate is a varactor bias node
             if {$G ni $tank} { lappend rb $gate }

@@ -1,10 +1,13 @@
+wake: whole circuit from power-down, enable up and down
+* ------------------------------------------------------------------------------
 * wake.sp: whole circuit from power-down, enable up and down
 * ------------------------------------------------------------------------------
 * EN rises at 50 ns and falls at 560 ns, 210 ns after READY at the slowest
 * corner; the run ends 10 ns later, once READY has fallen. The steady state is
 * read from 500 to 560 ns: from there to 1000 ns the frequency moves by up to
 * 4 MHz. The tank, divider, loop filter and READY load are the bench fixtures;
-* the IP runs alone on VDD.
+* the IP runs alone on VDD. The divider's first latch output is read over the
+* same span as the tank, 20 of its periods against 40 of the tank's.
 
 .include $ROOT/benches/whole_rig.inc
 
@@ -20,53 +23,91 @@ set num_threads=1
 * 10 ps steps read the frequency about 0.4% below 4 ps steps (10 MHz at typ);
 * reltol 1e-3 would read it 0.3% lower again, so it stays at 1e-4
 option method=gear reltol=1e-4
-save v(VDD) v(EN) v(READY) v(OUTP) v(OUTN) i(VDD)
+save v(VDD) v(EN) v(READY) v(OUTP) v(OUTN) i(VDD) v(xdiv.q1) v(xdiv.q1b)
 tran 10p 570n 0 10p
 
 let vd   = v(outp) - v(outn)
+let vdiv = v(xdiv.q1) - v(xdiv.q1b)
 meas tran vsup avg v(vdd) from=0 to=10n
 let half = vsup / 2
 
-* enable and ready edges
+* edges: a measure that finds no event keeps -1
+let t_en_up    = -1
+let t_rdy_up   = -1
+let t_en_down  = -1
+let t_rdy_down = -1
+let t_z1       = -1
+let t_z41      = -1
+let t_d1       = -1
+let t_d21      = -1
 meas tran t_en_up    when v(en)=half    rise=1
 meas tran t_rdy_up   when v(ready)=half rise=1
 meas tran t_en_down  when v(en)=half    fall=1
 meas tran t_rdy_down when v(ready)=half fall=1
 
-* amplitude over the last period before each ready edge
-let t_a = t_rdy_up - 0.41n
-meas tran vd_max_up max vd from=t_a to=t_rdy_up
-meas tran vd_min_up min vd from=t_a to=t_rdy_up
-let t_b = t_rdy_down - 0.41n
-meas tran vd_max_dn max vd from=t_b to=t_rdy_down
-meas tran vd_min_dn min vd from=t_b to=t_rdy_down
-
 * steady state, 500 to 560 ns
-meas tran t_z1   when vd=0 rise=1  from=500n
-meas tran t_z41  when vd=0 rise=41 from=500n
+meas tran t_z1   when vd=0   rise=1  from=500n
+meas tran t_z41  when vd=0   rise=41 from=500n
+meas tran t_d1   when vdiv=0 rise=1  from=500n
+meas tran t_d21  when vdiv=0 rise=21 from=500n
 meas tran vd_max max vd from=500n to=559n
 meas tran vd_min min vd from=500n to=559n
 let p_vdd = -v(vdd) * i(VDD)
 meas tran p_avg  avg p_vdd from=500n to=559n
+let amp_mv = (vd_max - vd_min) / 2 * 1e3
+let p_mw   = p_avg * 1e3
 
-* frequency in the first 20 periods after ready
-meas tran t_r1   when vd=0 rise=2  from=t_rdy_up
-meas tran t_r21  when vd=0 rise=22 from=t_rdy_up
-
-let t_ready_ns       = (t_rdy_up - t_en_up) * 1e9
-let amp_at_ready_mv  = (vd_max_up - vd_min_up) / 2 * 1e3
-let amp_at_release_mv = (vd_max_dn - vd_min_dn) / 2 * 1e3
-let f_ghz            = 40 / (t_z41 - t_z1) * 1e-9
-let amp_mv           = (vd_max - vd_min) / 2 * 1e3
-let p_mw             = p_avg * 1e3
-let f_err_at_ready_mhz = (20 / (t_r21 - t_r1) * 1e-9 - f_ghz) * 1e3
-
-echo "t_ready_ns = $&t_ready_ns"
-echo "amp_at_ready_mv = $&amp_at_ready_mv"
-echo "amp_at_release_mv = $&amp_at_release_mv"
-echo "f_ghz = $&f_ghz"
+if t_rdy_up > 0
+  if t_en_up > 0
+    let t_ready_ns = (t_rdy_up - t_en_up) * 1e9
+    echo "t_ready_ns = $&t_ready_ns"
+  end
+  * amplitude over the last period before ready rises
+  let t_a = t_rdy_up - 0.41n
+  meas tran vd_max_up max vd from=t_a to=t_rdy_up
+  meas tran vd_min_up min vd from=t_a to=t_rdy_up
+  let amp_at_ready_mv = (vd_max_up - vd_min_up) / 2 * 1e3
+  echo "amp_at_ready_mv = $&amp_at_ready_mv"
+else
+  echo "wake: READY never rose, no ready figures"
+end
+if t_rdy_down > 0
+  * amplitude over the last period before ready falls
+  let t_b = t_rdy_down - 0.41n
+  meas tran vd_max_dn max vd from=t_b to=t_rdy_down
+  meas tran vd_min_dn min vd from=t_b to=t_rdy_down
+  let amp_at_release_mv = (vd_max_dn - vd_min_dn) / 2 * 1e3
+  echo "amp_at_release_mv = $&amp_at_release_mv"
+else
+  echo "wake: READY never fell, no release figure"
+end
+if t_z41 > 0
+  let f_ghz = 40 / (t_z41 - t_z1) * 1e-9
+  echo "f_ghz = $&f_ghz"
+else
+  echo "wake: fewer than 41 periods from 500 ns, no frequency"
+end
 echo "amp_mv = $&amp_mv"
 echo "p_mw = $&p_mw"
-echo "f_err_at_ready_mhz = $&f_err_at_ready_mhz"
+if t_rdy_up > 0
+  if t_z41 > 0
+    * frequency in the first 20 periods after ready
+    let t_r1  = -1
+    let t_r21 = -1
+    meas tran t_r1   when vd=0 rise=2  from=t_rdy_up
+    meas tran t_r21  when vd=0 rise=22 from=t_rdy_up
+    if t_r21 > 0
+      let f_err_at_ready_mhz = (20 / (t_r21 - t_r1) * 1e-9 - f_ghz) * 1e3
+      echo "f_err_at_ready_mhz = $&f_err_at_ready_mhz"
+    end
+  end
+end
+* divider output, half the tank's frequency when it divides
+if t_d21 > 0
+  let f_div_ghz = 20 / (t_d21 - t_d1) * 1e-9
+  echo "f_div_ghz = $&f_div_ghz"
+else
+  echo "wake: divider output below 21 periods from 500 ns, no divider figure"
+end
 .endc
 .end

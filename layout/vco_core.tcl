@@ -39,9 +39,9 @@ set varactor_columns 8
 set ref_fingers      2
 set tail_fingers     60
 set mirror_width     5
-set mirror_length    0.5
+set mirror_length    1.0
 set cn_size          27
-set ct_size          13.3
+set ct_size          10.0
 set cc_size          66
 
 # ---- plan (um) ----
@@ -424,7 +424,18 @@ foreach side {-1 1} {
     }
     set cx [expr {$side * $ct_x}]
     place vco_core_ct $cx $cy
-    rect metal6 [expr {$side * $trunk_inner}] [expr {$cy - $ct_top}] [expr {$cx - $side * $ct_top}] [expr {$cy + $ct_top}]
+    # A small CT leaves a notch under 1.64 um to the same net's line of the
+    # other row: the strap then reaches that line.
+    set strap_low  [expr {$cy - $ct_top}]
+    set strap_high [expr {$cy + $ct_top}]
+    if {$side < 0} {
+        set line_edge [expr {[lindex $pmos_rows 1] + [lindex $tank_top 1]}]
+        if {$strap_low > $line_edge && $strap_low - $line_edge < 1.64} { set strap_low $line_edge }
+    } else {
+        set line_edge [expr {[lindex $pmos_rows 0] - [lindex $tank_top 1]}]
+        if {$strap_high < $line_edge && $line_edge - $strap_high < 1.64} { set strap_high $line_edge }
+    }
+    rect metal6 [expr {$side * $trunk_inner}] $strap_low [expr {$cx - $side * $ct_top}] $strap_high
     # the other net's Metal5 line into the bottom plate
     foreach y $pmos_rows {
         set line_y [expr {$y + $other * $tank_level}]

@@ -42,6 +42,17 @@ test roles-devices {noisy devices on ISF nodes, grouped} -body {
     }
 } -result {{XMP1 pairs} {XMP2 pairs} {XMN1 pairs} {XMN2 pairs} {XMT tail}}
 
+test roles-dummies {shorted dummies on a rail are neither varactors nor noise sources} -body {
+    set dummies $core
+    foreach {name rail model} {XD1 VDD sg13_lv_pmos XD2 VSS sg13_lv_nmos} {
+        dict lappend dummies elements [dict create name $name nodes [list $rail $rail $rail $rail] \
+            model $model params {w 32u l 0.13u ng 16} line ""]
+    }
+    set with [pn::roles $dummies]
+    list [expr {[dict get $with slow] eq [dict get $roles slow]}] \
+         [llength [dict get $with devices]] [llength [dict get $roles devices]]
+} -result {1 5 5}
+
 test roles-slow {slow nodes: varactor gates, NMOS gates, tail gate} -body {
     dict get $roles slow
 } -result {rb {VG1 VG2} rg {GN1 GN2} tail TG}

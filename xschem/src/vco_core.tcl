@@ -26,18 +26,18 @@ dev CN1 cap_cmim {c0 TANKN c1 GN1} {w=27u l=27u} "1.1 pF, about eight times the 
 dev CN2 cap_cmim {c0 TANKP c1 GN2} {w=27u l=27u} "matched to CN1"
 
 group "fixed tank capacitance"
-dev CT1 cap_cmim {c0 TANKP c1 TANKN} {w=13.3u l=13.3u} "the trim: with CT2 the fixed part of the tank that the pairs and varactors do not supply; centres the band between the slow and fast corners"
-dev CT2 cap_cmim {c0 TANKN c1 TANKP} {w=13.3u l=13.3u} "CT1 mirrored, so each tank node carries one bottom plate"
+dev CT1 cap_cmim {c0 TANKP c1 TANKN} {w=10u l=10u} "the trim, set on the extracted core: centres the band between the slow and fast corners"
+dev CT2 cap_cmim {c0 TANKN c1 TANKP} {w=10u l=10u} "CT1 mirrored, so each tank node carries one bottom plate"
 
 group "varactors, AC-coupled"
 for {set i 1} {$i <= $varactor_units} {incr i} {
-    dev MV1_$i sg13_lv_rf_pmos {D VCTRL G VG1 S VCTRL B VCTRL} {w=30u l=0.25u ng=15} "unit $i of $varactor_units: 480 um a side covers the band with about 70 MHz to spare at each edge, keeping the tuning gain and its FM noise low; one RF instance a drawn unit, since the gate offset resistance is per instance; L 0.25 um keeps the channel loss low with a 2.5:1 C-V ratio"
+    dev MV1_$i sg13_lv_rf_pmos {D VCTRL G VG1 S VCTRL B VCTRL} {w=30u l=0.25u ng=15} "unit $i of $varactor_units: 480 um a side covers the band with about 30 MHz to spare at each edge on the extracted core, with the lowest tuning gain that does; one RF instance a drawn unit, since the gate offset resistance is per instance; L 0.25 um keeps the channel loss low with a 2.5:1 C-V ratio"
     dev MV2_$i sg13_lv_rf_pmos {D VCTRL G VG2 S VCTRL B VCTRL} {w=30u l=0.25u ng=15} "matched to MV1_$i"
 }
 dev CC1 cap_cmim {c0 TANKP c1 VG1} {w=66u l=66u} "6.5 pF, four times the varactor maximum; bottom plate on the varactor gate"
 dev CC2 cap_cmim {c0 TANKN c1 VG2} {w=66u l=66u} "matched to CC1"
 
 group "tail mirror"
-dev MREF  sg13_lv_nmos {D IREF G NBIAS S VSS B VSS} {w=10u l=0.5u ng=2}  "reference diode, 10 uA per um; drawn at the centre of MTAIL"
-dev MTAIL sg13_lv_nmos {D TAIL G TG S VSS B VSS}    {w=300u l=0.5u ng=60} "1:30 from MREF for 3.0 mA, which the start-up margin needs with the RF losses; 5 um fingers as MREF"
+dev MREF  sg13_lv_nmos {D IREF G NBIAS S VSS B VSS} {w=10u l=1u ng=2}    "reference diode, 10 uA per um; drawn at the centre of MTAIL"
+dev MTAIL sg13_lv_nmos {D TAIL G TG S VSS B VSS}    {w=300u l=1u ng=60}   "1:30 from MREF for 3.0 mA, which the start-up margin needs with the RF losses; L 1 um for a quarter of the flicker noise that the tail ISF converts, Vdsat still 70 mV under the tail at ss, 1.14 V, -20 C; 5 um fingers as MREF"
 

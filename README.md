@@ -10,10 +10,11 @@ The design adapts the 0.35 um, 3.3 V complementary VCO of "Automation and Optimi
 Voltage-Controlled Oscillator for Radio-Frequency Applications" (Cabrera Salas, University of Sao Paulo, 2010),
 chapter 3, to a 1.2 V supply. The changes and their reasons are listed in section 4.
 
-This release is the first whole circuit. Every block is at transistor level and simulated as a schematic with
-estimated wire loads. The core is not drawn yet, and the Verilog-A model, the logic's RTL and the datasheet come
-later. Section 2 gives every figure with the run that made it, and signoff/pending lists what is not met or not
-built.
+In this release the core (pairs, varactors, tail mirror and the tank's MIM capacitors) is drawn in Magic in
+common-centroid form, DRC and LVS clean, and every row simulates its extraction with the bench inductor
+reattached. The tank devices use the kit's RF MOS model. The other blocks are schematics with estimated wire
+loads. The Verilog-A model, the logic's RTL and the datasheet come later. Section 2 gives every figure with the
+run that made it, and signoff/pending lists what is not met or not built.
 
 ## 1. Block diagram
 
@@ -30,11 +31,18 @@ The tank inductor (2.5 nH, Q of 10) is attached between TANKP and TANKN outside 
                                    BIAS_EN(_B), DET_EN(_B), PRE(_B) ◄───────┘          └──► READY
 ```
 
-The blocks are listed in the next table, one xschem schematic each.
+The drawn core is pictured in doc/vco_core_layout.png (`make layout-png`, KLayout's renderer): the TANKP and
+TANKN trunks run down both sides on TopMetal1 and TopMetal2 with the coupling and NMOS gate capacitors outside
+them, and between them, from top to bottom, the interleaved varactors, the PMOS and NMOS pairs in two
+common-centroid rows each with dummies at the ends, and the tail mirror with MREF at its centre.
+
+The blocks are listed in the next table, one xschem schematic each. spice/vco_osc.spice joins the drawn core to
+its bias, and spice/maize_tank.spice is the top.
 
 | block | contents |
 |---|---|
-| vco_core | PMOS pair DC cross-coupled; NMOS pair cross-coupled through cap_cmim with rppd gate bias from a replica level; two sg13_lv_pmos MOS varactors through coupling caps with 1 Mohm bias resistors; tail mirror 1:20 with an RF/CF filter and power-down switch; precharge bypasses across every large bias resistor |
+| vco_core (drawn) | PMOS pair DC cross-coupled, 6 units of 32 um a side; NMOS pair cross-coupled through cap_cmim, 5 units of 28 um a side; two sg13_lv_pmos MOS varactors of 24 units of 30 um each, through 6.5 pF coupling capacitors; CT across the tank as the trim; tail mirror 1:30 for 3.0 mA with MREF at the centre of MTAIL |
+| vco_bias | NMOS gate bias from a replica level through rppd; varactor gate bias of 1 Mohm from a follower; the tail gate's RF/CF filter and power-down switch; precharge bypasses across every large bias resistor |
 | vco_buf | NMOS source-coupled pair, AC-coupled from the tank, rppd loads, tail mirrored from NBIAS; fully switched, so the output amplitude is I x RL |
 | amp_det | source-follower peak rectifier against an identical replica fed from the output common mode; ratiometric threshold I x RT with RT matched to RL; comparator with hysteresis; release hold-off after enable |
 | wake_ctrl | kit standard cells, no state: READY = EN and AMP_OK, PRE = EN and not AMP_OK, bias released about 1 ns after EN falls |
@@ -105,22 +113,28 @@ below.
 |---|---|---|
 | headroom | NMOS pair cross-coupled through cap_cmim, gates biased from a replica level | Vtn + Vtp is about 1.18 V at ss, -20 C, above a 1.14 V supply |
 | varactor | sg13_lv_pmos MOS capacitors with S=D=B on VCTRL, AC-coupled, bias resistor 1 Mohm bypassed during wake | the kit's 1.2 V devices have no junction varactor; the bias resistor's noise sets an FM floor |
-| parasitics | estimated wire loads on every fast node and a stated varactor series resistance in the schematics | the quasi-static MOS model shows almost no channel loss |
-| sizing | pairs widened for the 1.7 pF tank, fixed MIM capacitance across the tank, tail mirror 1:20 from a 100 uA reference | the 2.5 nH inductor and a 2 mA core current |
+| parasitics | tank devices on the kit's RF MOS model, one instance a drawn unit; the drawn core extracted, the other blocks with estimated wire loads | the default MOS model shows almost no gate, body or channel loss at 2.44 GHz |
+| sizing | pairs widened for the 1.7 pF tank, a 3.0 mA core current from a 1:30 tail mirror on a 100 uA reference, CT trimmed on the extraction | the 2.5 nH inductor, the start-up margin with the RF losses, and the drawn core's own capacitance |
 | wake | precharge bypasses, amplitude detector and READY flag | the radio is duty-cycled and must wake within 1 us |
 
 ## 5. Building and testing
 
-The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, xschem, tclsh with tcllib, and signoff. `make`
-netlists every schematic and runs the whole circuit at the typical corner (the wake bench). `make test` is what
-CI runs: it rebuilds the netlists from the schematic sources, checks the committed schematics against their
-sources, runs the Tcl tests and runs `signoff run` on each configuration in signoff/, then prints signoff/pending.
+The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, xschem, Magic, KLayout with its Python module
+($PYTHON_EXE), tclsh with tcllib, and signoff. `make` netlists every schematic and runs the whole circuit at the
+typical corner (the wake bench). `make test` is what CI runs: it rebuilds the netlists from the schematic
+sources, checks the committed schematics against their sources, draws and extracts the core, measures the two IHP
+rules of the specification on it, runs the Tcl tests and runs `signoff run` on each configuration in signoff/,
+then prints signoff/pending.
 
 | command | what it does |
 |---|---|
 | `make` | netlists and the wake bench at typical |
-| `make test` | the whole check, as in CI (about 30 minutes on 8 cores) |
+| `make test` | the whole check, as in CI |
 | `make schematics` | rewrites xschem/*.sch from xschem/src/*.tcl after an edit |
+| `make layout` | draws the core from layout/vco_core.tcl into build/layout |
+| `make merged` | extracts the core hierarchically and merges each drawn unit into one device (build/merged) |
+| `make rules` | LU.b and the wide-line spacing rules on the drawn core, by scripts/ihp_rules.tcl |
+| `make layout-png` | the picture of the layout, doc/vco_core_layout.png |
 | `make tcltest` | the Tcl tests alone |
 | `make results` | the table of section 2 from the last sign-off run |
 | `make tune-record` | one long tune run a corner, against the short readings of the tune bench |
@@ -140,10 +154,11 @@ the reason for each row.
 |---|---|
 | xschem/src | block sources: every device with the reason for its size |
 | xschem | schematics written from the sources by scripts/schgen.tcl |
+| layout | the Magic script that draws vco_core |
 | spice | the top level and the bench fixtures (inductor, divider, loop filter, reference, driver and load) |
 | benches | ngspice decks and the phase-noise command bench |
 | scripts | measurements, the schematic writer and the results table, in Tcl |
-| signoff | sign-off configuration, the locked limits and the pending list |
+| signoff | sign-off configurations (maize_tank, and vco_core for the drawn core), the locked limits and the pending list |
 | tests | Tcl tests and their inputs |
 | docs | review table, CPU times and design notes |
-| doc | design review of the plan |
+| doc | design review and the layout picture (doc/vco_core_layout.png, written by `make layout-png`) |

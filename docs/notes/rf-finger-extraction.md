@@ -1,7 +1,7 @@
 # Extracted core too slow to simulate finger by finger
 
 ## Cause
-Magic extracts one device a finger, so the drawn core holds about 700 RF MOS devices of one finger each. The kit's
+Magic extracts one device a finger, so the drawn core holds about 1,100 RF MOS devices of one finger each. The kit's
 RF model costs about three times the default model in transient, mostly from its non-quasi-static channel, and
 its gate offset resistance and several geometry terms are fitted per multi-finger device (they depend on ng). A
 20 ns transient of the schematic core took 9 CPU s on the default model and 36 CPU s on the RF model with 54
