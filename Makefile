@@ -46,27 +46,11 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
 
 # ---- drawn core ----
-# The Magic script places the kit's device generators and draws the wiring;
-# the .mag files and the GDS are build outputs.
-KIT_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE  ?= /opt/eda/bin/python
-LAYOUT_GDS  := $(BUILD)/layout/vco_core.gds
-
-.PHONY: layout layout-png
-
-layout:
-	@mkdir -p $(BUILD)/layout
-	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(KIT_MAGICRC) $(abspath layout/vco_core.tcl) < /dev/null
-	@test -s $(LAYOUT_GDS) || { echo "layout: $(LAYOUT_GDS) was not written"; exit 1; }
-
-layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_GDS) doc/vco_core_layout.png
-
-# ---- drawn core ----
 # The layout is drawn anew on every call (under two seconds), so a patched
 # script in a copy of the project is always the one drawn.
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT  := $(BUILD)/layout/vco_core.gds
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT     := $(BUILD)/layout/vco_core.gds
 MERGED  := $(BUILD)/merged/vco_core.spice
 
 layout:
@@ -104,7 +88,6 @@ test:
 	$(MAKE) netlists
 	$(MAKE) merged
 	$(MAKE) rules
-	$(MAKE) layout
 	tclsh tests/all.tcl
 	@status=0; for c in $(CONFIGS); do \
 	  echo "==== signoff run $$c"; \
@@ -128,7 +111,7 @@ tune-record: netlists
 stress: netlists
 	@for c in typ slow fast; do signoff sim $(CONFIG) stress --corner $$c || exit 1; done
 
-# Frequency from READY to 5 us after enable; about an hour a corner
+# Frequency from READY to 5 us after enable; about 1.5 CPU hours a corner
 long-wake: netlists
 	@for c in typ slow fast; do signoff sim $(CONFIG) long_wake --corner $$c || exit 1; done
 

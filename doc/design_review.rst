@@ -177,5 +177,7 @@ transient at typ.
      - The frequency drifts by about 13 MHz over microseconds after READY, following the varactor gate behind
        its 1 Mohm.
      - medium
-     - The precharged level of the varactor gates is made equal to the running one.
+     - The varactor gate bias starts from VSS in power-down and is precharged through 0.5 kohm from a follower
+       at 80 uA, fast enough to follow the tank's common-mode fall, so the gates are released at their running
+       level.
      - make long-wake, recorded in the varactor-gate drift note

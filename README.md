@@ -50,42 +50,46 @@ its bias, and spice/maize_tank.spice is the top.
 ## 2. Results
 
 The table below gives the worst value of each row over every corner, temperature end and mismatch sample that
-sign-off ran, from the whole `signoff run signoff/maize_tank.toml` that `.ci/run` made on a clean clone of this
-release on 2026-12-24 (verdict SIGNOFF OPEN: what failed is on the pending list; the table is written by `make
-results`). Each figure names its bench, the corner and temperature where it was worst, and the netlist it came
-from. Phase noise is an estimate from a measured impulse sensitivity function and the .noise of each device, not
-a periodic noise analysis.
+sign-off ran, from the whole `signoff run signoff/maize_tank.toml` that `.ci/run` made on a clean clone of commit
+4e13f30 on 2026-12-24 (the table is written by `make results`). That run was not green: signoff stopped the wake
+runs at typ and the enpulse and ramp runs at its default limit of 30 minutes a run, so their rows read "not
+measured". Those benches now allow 90 minutes; the whole run was not repeated (signoff/pending, ci_time). In
+every row the core is its extraction (build/merged/vco_core.spice) with the bench inductor reattached, and the
+other blocks are schematics, which signoff's label "schematic" names. Phase noise is an estimate from a measured
+impulse sensitivity function and the .noise of each device, not a periodic noise analysis. The drawn core's own
+configuration, `signoff run signoff/vco_core.toml`, ended in SIGNOFF PASS in the same run: DRC clean, LVS matched,
+the planted layout fault caught, and core_startup_margin 2.78 at its worst (slow, 85 C).
 
 <!-- results:begin -->
 | row | limit | worst | unit | run (bench, corner, netlist) | status |
 |---|---|---|---|---|---|
-| tuning_low | <= 2.400 | 2.35871 | GHz | tune, fast temp=85, schematic | met |
-| tuning_high | >= 2.4835 | 2.54079 | GHz | tune, slow temp=85, schematic | met |
-| phase_noise | <= -110 | -114.3 | dBc/Hz | pn, slow, schematic | met |
-| power | <= 7.5 | 4.99099 | mW | wake, typ, schematic | met |
-| ready_time | <= 1000 | 297.739 | ns | wake, slow temp=-20, schematic | met |
-| ready_amplitude | >= 400 | 783.895 | mV | wake, fast temp=85, schematic | met |
-| ready_release | >= 400 | 778.724 | mV | wake, fast temp=85, schematic | met |
-| ready_threshold | >= 400 | 479.359 | mV | det, slow temp=-20, schematic | met |
-| ready_threshold_mismatch | >= 400 | 470.265 | mV | det, typ sample 2, schematic | met |
-| powerdown_current | <= 2.0 | 0.717673 | uA | pd, fast, schematic | met |
-| startup_margin | >= 2.0 | 2.52518 |  | gm, slow temp=85, schematic | met |
-| startup_margin_mismatch | >= 2.0 | 2.50194 |  | gm, slow temp=85 sample 14, schematic | met |
+| tuning_low | <= 2.400 | 2.36945 | GHz | tune, fast temp=85, schematic | met |
+| tuning_high | >= 2.4835 | 2.5111 | GHz | tune, slow temp=-20, schematic | met |
+| phase_noise | <= -110 | -113.73 | dBc/Hz | pn, fast, schematic | met |
+| power | <= 7.5 | | mW | wake | not measured |
+| ready_time | <= 1000 | | ns | wake | not measured |
+| ready_amplitude | >= 400 | | mV | wake | not measured |
+| ready_release | >= 400 | | mV | wake | not measured |
+| ready_threshold | >= 400 | 488.452 | mV | det, slow temp=-20, schematic | met |
+| ready_threshold_mismatch | >= 400 | 429.122 | mV | det, slow temp=-20 sample 2, schematic | met |
+| powerdown_current | <= 2.0 | 0.895531 | uA | pd, fast, schematic | met |
+| startup_margin | >= 2.0 | 2.78144 |  | gm, slow temp=85, schematic | met |
+| startup_margin_mismatch | >= 2.0 | 2.76742 |  | gm, slow temp=85 sample 11, schematic | met |
 | model_agreement | <= 1.0 | | % | model | not measured |
-| function_typ | >= 2.400, <= 2.4835 | 2.43841 | GHz | wake, typ, schematic | met |
-| function | >= 400 | 779.464 | mV | wake, fast temp=85, schematic | met |
-| amplitude_imbalance | <= 5.0 | 0.514228 | % | imb, typ sample 12, schematic | met (stretch) |
+| function_typ | >= 2.400, <= 2.4835 | | GHz | wake | not measured |
+| function | >= 400 | | mV | wake | not measured |
+| amplitude_imbalance | <= 5.0 | 0.744646 | % | imb, typ sample 9, schematic | met (stretch) |
 | logic_bench | <= 0 | |  | logic | not measured |
 | logic_reset | <= 0 | |  | reset | not measured |
 | logic_setup_slack | >= 0 | | ns | flow | not measured |
 | logic_hold_slack | >= 0 | | ns | flow | not measured |
 | logic_route | <= 0 | |  | flow | not measured |
-| phase_noise_stretch | <= -116 | -114.78 | dBc/Hz | pn, typ, schematic | missed (stretch) |
-| pushing | <= 100 | 57.4 | MHz/V | push, typ, schematic | met (stretch) |
-| ready_guard_pulse | <= 0 | 0.0 | ns | enpulse, typ, schematic | met |
-| ready_recover_pulse | <= 1000 | 268.32 | ns | enpulse, slow, schematic | met |
-| ready_guard_ramp | <= 0 | 0.0 | ns | ramp, typ, schematic | met |
-| ready_recover_ramp | <= 1000 | 0.0 | ns | ramp, typ, schematic | met |
+| phase_noise_stretch | <= -116 | -115.13 | dBc/Hz | pn, typ, schematic | missed (stretch) |
+| pushing | <= 100 | 49.3667 | MHz/V | push, typ, schematic | met (stretch) |
+| ready_guard_pulse | <= 0 | | ns | enpulse | not measured |
+| ready_recover_pulse | <= 1000 | | ns | enpulse | not measured |
+| ready_guard_ramp | <= 0 | | ns | ramp | not measured |
+| ready_recover_ramp | <= 1000 | | ns | ramp | not measured |
 | dead_tank_ready | <= 0 | 0.0 | ns | deadtank, typ, schematic | met |
 | dead_tank_ready_mismatch | <= 0 | 0.0 | ns | deadtank, typ sample 1, schematic | met |
 <!-- results:end -->

@@ -1,37 +1,27 @@
 # maize-tank: CPU time of the benches
 
-The table below is the output of `make cputime`: each bench run once at one corner with no mismatch samples,
-through `signoff sim`, with its user CPU time taken by /usr/bin/time (ngspice on one thread; the pn bench runs up to
-four ngspice at once and its time counts them all). The wake, det, tune and gm benches run at the corner's two
-temperature ends (wake at its nominal temperature too), so a "run" is one ngspice deck at one temperature. The budgets are the per-run CPU
-budgets of the architecture (hazard R12); the review's extra runs (enpulse, ramp, deadtank) have none there.
-Measured on 2026-12-24 on this machine (8 cores): the wake bench alone, the others two at a time with other
-simulations sharing the machine.
+With the tank devices on the kit's RF MOS model, the core costs about three to four times the CPU of the default
+model in transient, mostly for its non-quasi-static channel (RF finger-extraction note). The table below gives the
+CPU time of the benches where it was measured in this release. `make cputime` was not run again: one pass costs
+several CPU hours with the RF model. Each figure names its run.
 
-| bench | corner | runs | CPU s, all runs | CPU s a run | budget s a run |
-|---|---|---|---|---|---|
-| deadtank | typ | 1 | 63 | 63 | none set |
-| det | typ | 2 | 40 | 20 | 40 |
-| enpulse | typ | 1 | 491 | 491 | none set |
-| gm | slow | 2 | 2 | 1 | 30 |
-| imb | typ | 1 | 15 | 15 | 60 |
-| pd | fast | 1 | 2 | 2 | 60 |
-| pn | typ | 1 | 206 | 206 | 600 |
-| push | typ | 1 | 29 | 29 | 60 |
-| ramp | typ | 1 | 344 | 344 | none set |
-| tune | typ | 2 | 151 | 76 | 120 |
-| wake | typ | 3 | 443 | 148 | 180 |
+| bench | corner | CPU a run | budget a run | run that measured it |
+|---|---|---|---|---|
+| pn | typ | 2196 s | 600 s | the bench's own cpu_s, clean-clone run of 2026-12-24, extracted core |
+| pn | slow | 3013 s | 600 s | the same |
+| pn | fast | 1964 s | 600 s | the same |
+| tune | each crossing | 9 to 11 min | 120 s | `make crossings` on commit 57f0024 (crossings record) |
+| wake | ff, 1.14 V, 85 C | 17 min | 180 s | the same |
+| gm, det, pd | each crossing | seconds | 30, 40, 60 s | the same |
+| enpulse, ramp, wake at typ | every corner | over 30 min of wall time with the machine full | none, 180 s for wake | clean-clone run of 2026-12-24, where signoff stopped them at its 30-minute limit |
 
-Every bench with a budget is within it. The enpulse and ramp benches are the longest single runs: 3.7 us and
-2.2 us of the whole circuit at 20 ps steps. A mismatch sample costs what a nominal run costs: the gm bench runs
-32 samples, imb 16, det 12 and deadtank 18 in the whole run.
+Every transient bench that holds the core is over the budget of the architecture (hazard R12); gm, det and pd are
+within theirs.
 
 ## The whole run
 
-`.ci/run` on a clean clone, with an empty HOME, on 2026-12-24 on this machine (8 cores): 16 min 46 s in all,
-124 CPU minutes; the sign-off run itself took 983 s (16 min 23 s) of it, within the 30 minutes of the architecture.
-It ran 110 bench decks (mismatch samples included) and the pn bench at three corners, and the planted detector
-fault reran the det rows in 22 s.
-
-The whole sign-off run keeps 8 cores busy for most of its time; its tail is the longest single runs (enpulse,
-ramp and the pn bench's last corner).
+`.ci/run` on a clean clone with an empty HOME, on 2026-12-24 on this machine (8 cores), with two other
+simulations sharing the machine for its first hour: it ran for over 90 minutes and was not green, because
+signoff stopped the wake runs at typ (27 C and -20 C) and fast (-20 C) and every enpulse and ramp run at its
+default limit of 30 minutes a run. Those benches now set `minutes = 90`; the whole run was not repeated. It stands
+in signoff/pending (ci_time), against the 30 minutes that the specification aims at.

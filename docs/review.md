@@ -21,7 +21,14 @@ that the row runs at.
 | R10 tail noise through common mode and amplitude | pn bench: impulses at the tail node, tail-gate FM term | tail ISF term -118.4 dBc/Hz, tail FM term -124.1 dBc/Hz at typ; estimate -114.3 dBc/Hz worst (slow); met |
 | R11 four-point model fit | model bench | covered later: the model and its bench are not built yet, and its row stands in signoff/pending |
 | R12 CI time | CPU-time table (cpu-times.md) and the whole run's wall time | every bench with a budget within it; the whole sign-off run took 16 min 23 s of 16 min 46 s for all of `.ci/run`, on 8 cores |
-| C1 varactor series loss missing | each varactor carries a stated 0.52 ohm series resistance in vco_core; gm and pn benches run with it | start-up ratio and phase noise above include it; resistance from extraction comes with the drawn core (pending) |
+| R13 tank devices on the kit's RF model, start-up margin | gm bench on the extracted core with each drawn unit one RF device, slow corner at both ends with 16 mismatch samples (startup_margin, startup_margin_mismatch); core bench of signoff/vco_core.toml at every corner and both ends (core_startup_margin) | start-up ratio 2.767 worst (slow, 85 C, clean-clone run of 2026-12-24); core_startup_margin 2.781 worst (slow, 85 C, `signoff run signoff/vco_core.toml` in the same run); met |
+| R14 start-up read at 2.44 GHz instead of the resonance | gm bench reads each control point where the admittance's imaginary part is zero and prints that frequency | small-signal resonance 2.20 to 2.57 GHz over VCTRL and corners |
+| R15 tank parasitics and the high band edge | tune rows on the extracted core; CT trimmed on the extraction (varactor-gain note and the RF start-up note) | band 2.3694 GHz (fast, 85 C) to 2.5111 GHz (slow, -20 C) at the worst edges: 30.6 and 27.6 MHz of margin, the second under the 30 MHz aimed at |
+| R16 threshold mismatch at typical only | det bench, 12 mismatch samples at each corner and both temperature ends (ready_threshold_mismatch) | falling trip 488 mV worst nominal (slow, -20 C), 429 mV worst sample (slow, -20 C, sample 2), clean-clone run of 2026-12-24; met |
+| R17 divider, tuning-gain sign, device stress | wake bench prints f_div_ghz; `make stress` (stress-record.md); the full-range tuning-gain record comes with the model | f_div_ghz read 1.2468 GHz at slow, -20 C and 1.2308 at fast, 85 C (half the tank), but 5.367 at slow, 85 C and 2.827 at typ, 85 C, so at 85 C the divider fixture's output is not read as a clean half (open in signoff/pending); largest stress 1.370 V (NMOS pair gate to bulk, slow) against the kit's 1.6 V |
+| R18 frequency drift after READY | wake bench f_err_at_ready_mhz; `make long-wake` (varactor-gate drift note) | f_err_at_ready_mhz 1.5 to 5.2 MHz where measured (slow and fast at their ends, typ at 85 C); the long-wake record has not been run to its end (open in signoff/pending) |
+| stability of feedback loops, start-up of self-biased blocks | the IP holds no feedback amplifier and no self-biased reference: every bias comes from the bench's IREF through mirrors and followers, the replica that biases the NMOS gates is an open mirror, and the comparator's positive feedback is its hysteresis, measured by the det bench (trip_rise_mv, trip_fall_mv). The oscillator's own start-up is the start-up ratio and the wake bench | no loop to show; start-up shown by the gm and wake rows |
+| C1 varactor series loss missing | replaced by R13: the varactors and pairs run on the kit's RF model, one instance a drawn unit, in every bench | see R13 |
 | C2 READY pulse at wake with no oscillation under mismatch | deadtank bench with 6 fixed-seed mismatch samples at each corner (dead_tank_ready_mismatch); it prints the comparator margin beside the count | READY high 0 ns in all 21 runs; comparator margin 122.3 to 145.9 mV over the samples (128.5 mV nominal at slow); met |
 | C3 tune reading before the varactor bias settles | tune bench holds the bypasses closed while the oscillation builds; make tune-record compares its reading with one 400 ns run at each corner | tune bench reading within 1.37 MHz (typ), 0.33 MHz (slow) and 1.82 MHz (fast) of the reading from 380 ns; `make tune-record`, recorded in the tune-settling note |
 | C4 short EN-low pulse switching the buffer off after READY returns | enpulse bench, pulses of 0.5 to 2 ns around the release delay (1.16 ns at slow, -20 C), at every corner | READY high below 400 mV for 0 ns; met |
