@@ -12,10 +12,10 @@ NETLISTS  := $(BLOCKS:%=$(BUILD)/xschem/%.spice)
 REGEN     := $(BLOCKS:%=$(BUILD)/schgen/%.sch)
 
 .PHONY: all netlists schematics check-schematics layout merged rules layout-png tcltest test results \
-        tune-record stress long-wake cputime clean
+        tune-record stress long-wake crossings cputime clean
 
 # ---- whole circuit at typical ----
-all: netlists
+all: netlists merged
 	signoff sim $(CONFIG) wake --corner typ
 
 # ---- xschem sources ----
@@ -51,7 +51,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT     := $(BUILD)/layout/vco_core.gds
-MERGED  := $(BUILD)/merged/vco_core.spice
+MERGED     := $(BUILD)/merged/vco_core.spice
 
 layout:
 	@mkdir -p $(BUILD)/layout
@@ -104,19 +104,18 @@ results:
 	  signoff/maize_tank.limits.toml $(CONFIG)
 
 # One long tune run a corner against the tune bench's short reading
-tune-record: netlists
+tune-record: netlists merged
 	@for c in typ slow fast; do signoff sim $(CONFIG) tune_record --corner $$c || exit 1; done
 
 # Largest voltage across each core device, against the kit's rating
-stress: netlists
+stress: netlists merged
 	@for c in typ slow fast; do signoff sim $(CONFIG) stress --corner $$c || exit 1; done
 
 # Frequency from READY to 5 us after enable; about 1.5 CPU hours a corner
-long-wake: netlists
+long-wake: netlists merged
 	@for c in typ slow fast; do signoff sim $(CONFIG) long_wake --corner $$c || exit 1; done
 
 # Shortest bench of each block once at each crossing of the ranges, outside CI
-.PHONY: crossings
 crossings: netlists merged
 	tclsh scripts/crossings.tcl $(CONFIG) $(BUILD)/crossings $(BUILD)/crossings/runs docs/crossings.md
 
@@ -127,7 +126,7 @@ CPU_CORNER   = $(if $(filter gm,$*),slow,$(if $(filter pd,$*),fast,typ))
 cputime: $(CPU_BENCHES:%=$(BUILD)/cputime/%.log)
 	tclsh scripts/cputime.tcl $(BUILD)/cputime
 
-$(BUILD)/cputime/%.log: $(NETLISTS)
+$(BUILD)/cputime/%.log: $(NETLISTS) merged
 	@mkdir -p $(dir $@)
 	/usr/bin/time -f "%U" -o $(BUILD)/cputime/$*.time \
 	  signoff sim $(CONFIG) $* --corner $(CPU_CORNER) --samples 0 --out $(BUILD)/cputime/$* > $@
