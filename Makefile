@@ -59,12 +59,13 @@ layout:
 	  || { tail -20 magic.log; exit 1; }
 	@test -s $(LAYOUT) || { echo "no $(LAYOUT)"; exit 1; }
 
-# Hierarchical extraction, each drawn unit merged into one device
+# Hierarchical extraction, each drawn unit merged into one device; equal units
+# on the same nets are then one instance with m (merge_units.tcl says why)
 merged: layout $(BUILD)/xschem/vco_core.spice
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../scripts/extract_core.tcl > extract.log 2>&1 \
 	  || { tail -20 extract.log; exit 1; }
 	@mkdir -p $(dir $(MERGED))
-	tclsh scripts/merge_units.tcl $(BUILD)/layout/vco_core.hier.spice $(BUILD)/xschem/vco_core.spice vco_core $(MERGED)
+	tclsh scripts/merge_units.tcl -parallel $(BUILD)/layout/vco_core.hier.spice $(BUILD)/xschem/vco_core.spice vco_core $(MERGED)
 
 # The specification's two IHP rules, measured by the project's own script
 rules: layout
@@ -120,7 +121,7 @@ crossings: netlists merged
 	tclsh scripts/crossings.tcl $(CONFIG) $(BUILD)/crossings $(BUILD)/crossings/runs docs/crossings.md
 
 # CPU time of each bench at one corner, without mismatch samples; run with -j
-CPU_BENCHES := gm tune wake det pd imb push pn enpulse ramp deadtank
+CPU_BENCHES := gm tune wake det pd imb push pn enpulse enpulse_long ramp deadtank
 CPU_CORNER   = $(if $(filter gm,$*),slow,$(if $(filter pd,$*),fast,typ))
 
 cputime: $(CPU_BENCHES:%=$(BUILD)/cputime/%.log)

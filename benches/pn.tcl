@@ -964,7 +964,10 @@ proc pn::main {} {
         set flicker [lmap row $rows {expr {max(0.0, [lindex $row 0] - [lindex $row 1])}}]
         set term [expr {[dict get $device count] * ([measure::white_term $gammas $white] + [measure::flicker_term $gammas $flicker])}]
         dict set terms [dict get $device group] [expr {[dict get $terms [dict get $device group]] + $term}]
-        note [format "%-12s x%-3d %-5s %7.1f dBc/Hz" [dict get $device element name] [dict get $device count] [dict get $device group] \
+        # units: instances of this bias times their m (the device deck keeps m)
+        set params [dict get $device element params]
+        set units [expr {[dict get $device count] * ([dict exists $params m] ? int([netlist::parse_value [dict get $params m]]) : 1)}]
+        note [format "%-12s x%-3d %-5s %7.1f dBc/Hz" [dict get $device element name] $units [dict get $device group] \
             [measure::ssb_dbc $term $qmax $offset]]
         incr index
     }

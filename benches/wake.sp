@@ -7,7 +7,9 @@ wake: whole circuit from power-down, enable up and down
 * read from 500 to 560 ns: from there to 1000 ns the frequency moves by up to
 * 4 MHz. The tank, divider, loop filter and READY load are the bench fixtures;
 * the IP runs alone on VDD. The divider's first latch output is read over the
-* same span as the tank, 20 of its periods against 40 of the tank's.
+* same span as the tank, 20 of its periods against 40 of the tank's, and only
+* when it swings: a latch that does not divide sits balanced, and its few
+* millivolts of feedthrough cross zero at no useful rate.
 
 .include $ROOT/benches/whole_rig.inc
 
@@ -52,9 +54,12 @@ meas tran t_d1   when vdiv=0 rise=1  from=500n
 meas tran t_d21  when vdiv=0 rise=21 from=500n
 meas tran vd_max max vd from=500n to=559n
 meas tran vd_min min vd from=500n to=559n
+meas tran vdiv_max max vdiv from=500n to=559n
+meas tran vdiv_min min vdiv from=500n to=559n
 let p_vdd = -v(vdd) * i(VDD)
 meas tran p_avg  avg p_vdd from=500n to=559n
 let amp_mv = (vd_max - vd_min) / 2 * 1e3
+let div_amp_mv = (vdiv_max - vdiv_min) / 2 * 1e3
 let p_mw   = p_avg * 1e3
 
 if t_rdy_up > 0
@@ -102,12 +107,18 @@ if t_rdy_up > 0
     end
   end
 end
-* divider output, half the tank's frequency when it divides
-if t_d21 > 0
-  let f_div_ghz = 20 / (t_d21 - t_d1) * 1e-9
-  echo "f_div_ghz = $&f_div_ghz"
+* divider output, half the tank's frequency when it divides; it swings 0.43 to
+* 0.56 V peak differential at every corner, so below 100 mV it is not dividing
+echo "div_amp_mv = $&div_amp_mv"
+if div_amp_mv < 100
+  echo "wake: divider output below 100 mV peak, not dividing, no divider figure"
 else
-  echo "wake: divider output below 21 periods from 500 ns, no divider figure"
+  if t_d21 > 0
+    let f_div_ghz = 20 / (t_d21 - t_d1) * 1e-9
+    echo "f_div_ghz = $&f_div_ghz"
+  else
+    echo "wake: divider output below 21 periods from 500 ns, no divider figure"
+  end
 end
 .endc
 .end

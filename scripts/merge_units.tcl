@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # merge_units.tcl: drawn units of an extracted core as single devices
 # ------------------------------------------------------------------------------
-# Usage: tclsh scripts/merge_units.tcl EXTRACTED.spice SCHEMATIC.spice CELL OUT.spice
+# Usage: tclsh scripts/merge_units.tcl [-parallel] EXTRACTED.spice SCHEMATIC.spice CELL OUT.spice
 #
 # Magic extracts one device a finger. The kit's RF MOS model is fitted to a
 # whole multi-finger device (its gate offset resistance and several terms
@@ -12,6 +12,16 @@
 # extraction: fingers are merged only inside one subcell, never across units.
 # Every parasitic capacitor is kept but those of zero value. The RF flag of a merged device is taken
 # from the schematic device with the same terminals and length.
+#
+# With -parallel, equal units on the same four nets are then written as one
+# instance of the unit with m = their count. Capacitance-only extraction puts
+# every unit of a pair side or varactor on the same nets, so the circuit is the
+# same: the kit's model evaluates one unit of the drawn geometry (w, ng, l) and
+# multiplies its currents, charges and noise by m, and its internal nodes
+# (non-quasi-static channel, gate and body resistance) are solved once instead
+# of once a unit. Under the kit's mismatch the threshold and mobility draws of
+# the m-device scale as 1/sqrt(m), as the mean of m independent units does; its
+# width and length draws are not averaged, which is the wider spread.
 
 set merge_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $merge_root scripts netlist.tcl]
@@ -128,6 +138,46 @@ proc merge::rf_devices {schematic cell} {
     return [list [dict get $subckts $cell ports] $rf]
 }
 
+# Equal units on the same nets as one device with m = their count. Units are
+# equal when their nodes in order, model and every parameter but m agree.
+proc merge::parallel_units {elements} {
+    set groups [dict create]
+    set order {}
+    foreach element $elements {
+        if {![is_mos $element]} {
+            lappend order [list one $element]
+            continue
+        }
+        set params [dict get $element params]
+        set m [expr {[dict exists $params m] ? [number [dict get $params m]] : 1}]
+        dict unset params m
+        set key [list [string toupper [dict get $element nodes]] [string tolower [dict get $element model]] \
+            [lsort -stride 2 $params]]
+        if {[dict exists $groups $key]} {
+            dict set groups $key m [expr {[dict get $groups $key m] + $m}]
+        } else {
+            lappend order [list group $key]
+            dict set groups $key [dict create element $element m $m]
+        }
+    }
+    set result {}
+    foreach entry $order {
+        lassign $entry kind value
+        if {$kind eq "one"} {
+            lappend result $value
+            continue
+        }
+        set element [dict get $groups $value element]
+        set params [dict get $element params]
+        dict unset params m
+        set m [dict get $groups $value m]
+        if {$m != 1} { dict set params m [format %.6g $m] }
+        dict set element params $params
+        lappend result $element
+    }
+    return $result
+}
+
 proc merge::element_line {element} {
     set words [list [dict get $element name] {*}[dict get $element nodes] [dict get $element model]]
     dict for {name value} [dict get $element params] {
@@ -136,7 +186,7 @@ proc merge::element_line {element} {
     return [join $words]
 }
 
-proc merge::main {extracted schematic cell out} {
+proc merge::main {extracted schematic cell out {parallel 0}} {
     set subckts [netlist::read_subckts $extracted]
     if {![dict exists $subckts $cell]} { error "$cell is not in $extracted" }
     lassign [rf_devices $schematic $cell] ports rf
@@ -156,10 +206,12 @@ proc merge::main {extracted schematic cell out} {
     foreach port $top_ports { dict set map $port [string toupper $port] }
     set elements [flatten $subckts $cell "" $map]
 
-    set lines [list "* $cell, extracted by Magic, each drawn unit merged into one device" \
+    set how [expr {$parallel ? ", equal units on the same nets as one device with m" : ""}]
+    set lines [list "* $cell, extracted by Magic, each drawn unit merged into one device$how" \
         "* written by scripts/merge_units.tcl" \
         ".subckt $cell $ports"]
-    set mos 0
+    set units 0
+    set written {}
     foreach element $elements {
         if {[is_mos $element]} {
             lassign [string toupper [dict get $element nodes]] drain gate source body
@@ -176,23 +228,38 @@ proc merge::main {extracted schematic cell out} {
             dict set params pre_layout 0
             dict set params rfmode $flag
             dict set element params $params
-            incr mos
+            incr units
         }
+        lappend written $element
+    }
+    if {$parallel} { set written [parallel_units $written] }
+    set mos 0
+    foreach element $written {
+        if {[is_mos $element]} { incr mos }
         lappend lines [element_line $element]
     }
     lappend lines ".ends $cell"
     set handle [open $out w]
     puts $handle [join $lines \n]
     close $handle
-    puts "merge_units: $mos devices in $cell after merging the fingers of each unit"
+    if {$parallel} {
+        puts "merge_units: $units units in $cell after merging the fingers of each, written as $mos devices with m"
+    } else {
+        puts "merge_units: $units devices in $cell after merging the fingers of each unit"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set parallel 0
+    if {[lindex $argv 0] eq "-parallel"} {
+        set parallel 1
+        set argv [lrange $argv 1 end]
+    }
     if {[llength $argv] != 4} {
-        puts stderr "usage: tclsh scripts/merge_units.tcl EXTRACTED.spice SCHEMATIC.spice CELL OUT.spice"
+        puts stderr "usage: tclsh scripts/merge_units.tcl \[-parallel\] EXTRACTED.spice SCHEMATIC.spice CELL OUT.spice"
         exit 2
     }
-    if {[catch {merge::main {*}$argv} message]} {
+    if {[catch {merge::main {*}$argv $parallel} message]} {
         puts stderr "merge_units: $message"
         exit 1
     }

@@ -3,8 +3,9 @@
 # ready_guard.tcl: READY against buffered amplitude, after a run
 # ------------------------------------------------------------------------------
 # Usage: tclsh scripts/ready_guard.tcl enpulse|ramp|deadtank
-# Reads guard.txt (time, v(vdd), v(en), v(ready), vd on a uniform grid) from
-# $SIGNOFF_DIR or the current folder and prints:
+# Reads guard.txt (time, v(vdd), v(en), v(ready), vd, on a uniform grid or on
+# the simulator's own time points) from $SIGNOFF_DIR or the current folder and
+# prints:
 #   bad_ns         READY high while the buffered amplitude is below 400 mV
 #   recover_ns     enpulse: longest time from EN rising after a pulse to
 #                  READY rising (no figure if READY does not rise before EN
@@ -74,12 +75,21 @@ if {[catch {
 }
 
 set amplitude [envelope $times $diff $window_s]
-set step [expr {[lindex $times 1] - [lindex $times 0]}]
+# Each sample stands for the interval up to the next one
+set steps {}
+foreach t [lrange $times 0 end-1] next [lrange $times 1 end] {
+    if {$next < $t} {
+        puts stderr "ready_guard: time runs backwards at [expr {$t * 1e9}] ns"
+        exit 1
+    }
+    lappend steps [expr {$next - $t}]
+}
+lappend steps 0.0
 
 # ---- READY high below the limit ----
 set bad 0.0
 set high_time 0.0
-foreach r $ready s $supply a $amplitude {
+foreach r $ready s $supply a $amplitude step $steps {
     if {$s >= $judged_vdd && $r > $s / 2.0} {
         set high_time [expr {$high_time + $step}]
         if {$a < $limit_v} { set bad [expr {$bad + $step}] }

@@ -14,16 +14,30 @@ R1 MID N {rs}
 .ends tank_l
 
 * ---- CML latch (divider stage) ----
+* The clock comes straight from vco_buf: 0.93 to 0.98 V peak differential about
+* a common mode of 0.57 to 0.68 V, so the clock pairs switch fully but the tail
+* node sits at 0.15 to 0.3 V. Hold-pair loop gain gm x (RL || ro) at balance,
+* 1.62 at ss, 1.14 V, 85 C and 1.82 at tt, 27 C.
 .subckt cml_latch D DB CK CKB Q QB VDD VSS NB
+* clock pair: the divider input load, kept
 XMTRK  TRK  CK   TAIL VSS sg13_lv_nmos w=6u   l=0.13u ng=3
+* matched to XMTRK
 XMHLD  HLD  CKB  TAIL VSS sg13_lv_nmos w=6u   l=0.13u ng=3
+* track pair, sized as the hold pair: gain gm x RL 1.6 to 1.8
 XMDP   QB   D    TRK  VSS sg13_lv_nmos w=4u   l=0.13u ng=2
+* matched to XMDP
 XMDN   Q    DB   TRK  VSS sg13_lv_nmos w=4u   l=0.13u ng=2
+* hold pair, 1 mS at 120 uA a side at ss, 85 C
 XMHP   QB   Q    HLD  VSS sg13_lv_nmos w=4u   l=0.13u ng=2
+* matched to XMHP
 XMHN   Q    QB   HLD  VSS sg13_lv_nmos w=4u   l=0.13u ng=2
-XMT    TAIL NB   VSS  VSS sg13_lv_nmos w=8u   l=0.5u  ng=4
-RLP   VDD  QB   1.2k
-RLN   VDD  Q    1.2k
+* 300 uA at a quarter of the 8 um tail's current density, for a tail node at 0.15 V:
+* at ss, 85 C the divider output is 484 mV peak against 393 mV with 8 um
+XMT    TAIL NB   VSS  VSS sg13_lv_nmos w=32u  l=0.5u  ng=16
+* 0.54 V swing at 300 uA; 1.2k gave a loop gain of 1.09 at ss, 85 C and no division
+RLP   VDD  QB   1.8k
+* matched to RLP
+RLN   VDD  Q    1.8k
 .ends cml_latch
 
 * ---- divider input stage: a CML divide-by-2 ----
@@ -32,7 +46,9 @@ RLN   VDD  Q    1.2k
 .subckt div_load INP INN VDD VSS
 XL1 Q2B Q2  INP INN Q1 Q1B VDD VSS NB cml_latch
 XL2 Q1  Q1B INN INP Q2 Q2B VDD VSS NB cml_latch
-XMB  NB  NB  VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+* mirror input, a quarter of each tail XMT
+XMB  NB  NB  VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4
+* 300 uA into each latch
 IB  VDD NB  75u
 CWP INP VSS 10f
 CWN INN VSS 10f

@@ -60,6 +60,49 @@ test capacitors-kept {every parasitic capacitor survives, inner nets apart} -bod
     list [llength $caps] [llength [lsort -unique [lmap c $caps {lindex $c 0}]]]
 } -result {5 4}
 
+# ---- equal units as one device with m ----
+proc merged_parallel {schematic} {
+    global cases scratch
+    set out [file join $scratch parallel.spice]
+    file delete $out
+    merge::main [file join $cases merge_extracted.spice] [file join $cases $schematic] core $out 1
+    return [dict get [netlist::read_subckts $out] core]
+}
+
+test parallel-units {two equal units on the same nets are one device of the unit's size with m=2} -body {
+    lmap e [devices [merged_parallel merge_schematic.spice]] {
+        expr {[dict get $e params l] eq "0.13u" ? [list [dict get $e params ng] [netlist::parse_value [dict get $e params w]] [dict get $e params m]] : [continue]}
+    }
+} -result {{2 4e-6 2}}
+
+test parallel-keeps-single {a device with no equal twin gets no m} -body {
+    lmap e [devices [merged_parallel merge_schematic.spice]] {
+        expr {[dict get $e params l] eq "0.5u" ? [dict exists $e params m] : [continue]}
+    }
+} -result {0}
+
+test parallel-nets-apart {units on different nets stay apart} -body {
+    set elements [list \
+        [dict create name X1 nodes {A G1 S B} model sg13_lv_pmos params {w 3e-05 l 0.25u ng 15}] \
+        [dict create name X2 nodes {A G2 S B} model sg13_lv_pmos params {w 3e-05 l 0.25u ng 15}] \
+        [dict create name X3 nodes {A G1 S B} model sg13_lv_pmos params {w 3e-05 l 0.25u ng 15}]]
+    lmap e [merge::parallel_units $elements] { list [dict get $e name] [expr {[dict exists $e params m] ? [dict get $e params m] : 1}] }
+} -result {{X1 2} {X2 1}}
+
+test parallel-sizes-apart {units of different sizes stay apart, and an m already given adds up} -body {
+    set elements [list \
+        [dict create name X1 nodes {A G S B} model sg13_lv_nmos params {w 2e-06 l 0.13u ng 2 m 2}] \
+        [dict create name X2 nodes {A G S B} model sg13_lv_nmos params {w 4e-06 l 0.13u ng 2}] \
+        [dict create name X3 nodes {A G S B} model sg13_lv_nmos params {w 2e-06 l 0.13u ng 2}]]
+    lmap e [merge::parallel_units $elements] { list [dict get $e name] [expr {[dict exists $e params m] ? [dict get $e params m] : 1}] }
+} -result {{X1 3} {X2 1}}
+
+test parallel-capacitors-kept {every parasitic capacitor survives the parallel step} -body {
+    llength [lmap e [dict get [merged_parallel merge_schematic.spice] elements] {
+        expr {[string match C* [dict get $e name]] ? 1 : [continue]}
+    }]
+} -result 5
+
 # ---- inputs that must fail ----
 test missing-schematic-device {a device with no schematic counterpart fails} -body {
     set handle [open [file join $scratch short.spice] w]

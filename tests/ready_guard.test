@@ -107,6 +107,41 @@ test guard-low-supply {READY is judged only from VDD of 0.6 V: 5 ns bad, not 8} 
 } -result {0 1}
 
 # ---- bad input ----
+# ---- the simulator's own time points ----
+# The same early READY on alternating 10 and 30 ps steps, as a run written
+# without linearize gives
+proc write_uneven {folder} {
+    file mkdir $folder
+    set handle [open [file join $folder guard.txt] w]
+    puts $handle "time v(vdd) v(en) v(ready) vd"
+    set t 0.0
+    set i 0
+    while {$t <= 40e-9} {
+        set ns [expr {$t * 1e9}]
+        set level [expr {$ns >= 5 ? 1.2 : 0.0}]
+        set diff [expr {($ns >= 10 ? 0.8 : 0.0) * sin(2 * acos(-1) * 2.44e9 * $t)}]
+        puts $handle [format "%.6e %.6f %.6f %.6f %.6f" $t 1.2 1.2 $level $diff]
+        set t [expr {$t + (($i % 2) ? 30e-12 : 10e-12)}]
+        incr i
+    }
+    close $handle
+}
+
+test guard-uneven-steps {uneven time steps: READY 5 ns early reads about 5 ns bad, 35 ns high} -body {
+    write_uneven $work/uneven
+    lassign [run_guard $work/uneven deadtank] code output
+    list $code [expr {abs([figure $output bad_ns] - 5.0) < 0.3}] [expr {abs([figure $output ready_high_ns] - 35.0) < 0.1}]
+} -result {0 1 1}
+
+test input-backwards {time that runs backwards fails} -body {
+    file mkdir $work/backwards
+    set handle [open [file join $work/backwards guard.txt] w]
+    puts $handle "time v(vdd) v(en) v(ready) vd"
+    foreach t {0 2e-11 1e-11 3e-11} { puts $handle "$t 1.2 1.2 0 0" }
+    close $handle
+    lindex [run_guard $work/backwards deadtank] 0
+} -result 1
+
 test input-missing {a missing waveform fails} -body {
     file mkdir $work/missing
     lindex [run_guard $work/missing ramp] 0

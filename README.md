@@ -41,7 +41,7 @@ its bias, and spice/maize_tank.spice is the top.
 
 | block | contents |
 |---|---|
-| vco_core (drawn) | PMOS pair DC cross-coupled, 6 units of 32 um a side; NMOS pair cross-coupled through cap_cmim, 5 units of 28 um a side; two sg13_lv_pmos MOS varactors of 24 units of 30 um each, through 6.5 pF coupling capacitors; CT across the tank as the trim; tail mirror 1:30 for 3.0 mA with MREF at the centre of MTAIL |
+| vco_core (drawn) | PMOS pair DC cross-coupled, 6 units of 32 um a side; NMOS pair cross-coupled through cap_cmim, 5 units of 28 um a side; two sg13_lv_pmos MOS varactors of 16 units of 30 um each, through 6.5 pF coupling capacitors; CT across the tank as the trim; tail mirror 1:30 for 3.0 mA with MREF at the centre of MTAIL |
 | vco_bias | NMOS gate bias from a replica level through rppd; varactor gate bias of 1 Mohm from a follower; the tail gate's RF/CF filter and power-down switch; precharge bypasses across every large bias resistor |
 | vco_buf | NMOS source-coupled pair, AC-coupled from the tank, rppd loads, tail mirrored from NBIAS; fully switched, so the output amplitude is I x RL |
 | amp_det | source-follower peak rectifier against an identical replica fed from the output common mode; ratiometric threshold I x RT with RT matched to RL; comparator with hysteresis; release hold-off after enable |
@@ -117,7 +117,7 @@ below.
 |---|---|---|
 | headroom | NMOS pair cross-coupled through cap_cmim, gates biased from a replica level | Vtn + Vtp is about 1.18 V at ss, -20 C, above a 1.14 V supply |
 | varactor | sg13_lv_pmos MOS capacitors with S=D=B on VCTRL, AC-coupled, bias resistor 1 Mohm bypassed during wake | the kit's 1.2 V devices have no junction varactor; the bias resistor's noise sets an FM floor |
-| parasitics | tank devices on the kit's RF MOS model, one instance a drawn unit; the drawn core extracted, the other blocks with estimated wire loads | the default MOS model shows almost no gate, body or channel loss at 2.44 GHz |
+| parasitics | tank devices on the kit's RF MOS model with each drawn unit's geometry; the drawn core extracted, the other blocks with estimated wire loads | the default MOS model shows almost no gate, body or channel loss at 2.44 GHz |
 | sizing | pairs widened for the 1.7 pF tank, a 3.0 mA core current from a 1:30 tail mirror on a 100 uA reference, CT trimmed on the extraction | the 2.5 nH inductor, the start-up margin with the RF losses, and the drawn core's own capacitance |
 | wake | precharge bypasses, amplitude detector and READY flag | the radio is duty-cycled and must wake within 1 us |
 
@@ -136,7 +136,7 @@ then prints signoff/pending.
 | `make test` | the whole check, as in CI |
 | `make schematics` | rewrites xschem/*.sch from xschem/src/*.tcl after an edit |
 | `make layout` | draws the core from layout/vco_core.tcl into build/layout |
-| `make merged` | extracts the core hierarchically and merges each drawn unit into one device (build/merged) |
+| `make merged` | extracts the core hierarchically, merges each drawn unit's fingers into one device, and writes equal units on the same nets as one instance with m (build/merged) |
 | `make rules` | LU.b and the wide-line spacing rules on the drawn core, by scripts/ihp_rules.tcl |
 | `make layout-png` | the picture of the layout, doc/vco_core_layout.png |
 | `make tcltest` | the Tcl tests alone |

@@ -13,7 +13,8 @@ the layout hierarchically in Magic, and scripts/merge_units.tcl merges the finge
 device that the layout placed, keeping every parasitic capacitor, marking the device as extracted
 (pre_layout=0) and taking its RF flag from the schematic device of the same terminals and length. The sign-off
 configurations simulate this netlist through their `extracted` key, and the sign-off tool still compares it with
-the schematic and with its own extraction's capacitance.
+the schematic and with its own extraction's capacitance. Even so, 54 RF instances were too slow for the CI; the
+RF parallel-units note writes equal units on the same nets as one instance with m.
 
 ## Run
 Speed: 20 ns of the tune bench's circuit at typ, one ngspice thread, on a loaded machine (9, 26 and 36 CPU s for
