@@ -56,7 +56,7 @@ First review
      - An edge-triggered latch sticks after a short enable pulse or a supply ramp.
      - high
      - No state in the wake logic; AMP_OK forced low in power-down.
-     - enpulse bench (pulses of 0.5 to 300 ns); ramp bench
+     - enpulse bench (pulses of 0.5 to 2 ns) and enpulse_long (20 and 300 ns); ramp bench
    * - R7
      - READY and the buffer's bias release race when EN falls.
      - high
@@ -124,7 +124,7 @@ Second review
        delayed.
      - high
      - BIAS_EN = EN or delayed EN; the detector is cleared from the undelayed EN.
-     - enpulse bench: pulses of 0.5, 1, 1.5 and 2 ns around the release delay, and 20 and 300 ns
+     - enpulse bench: pulses of 0.5, 1, 1.5 and 2 ns around the release delay; enpulse_long: 20 and 300 ns
 
 Review of the first whole circuit
 =================================
@@ -146,8 +146,9 @@ transient at typ.
      - With the kit's RF MOS model (gate and body resistance, non-quasi-static channel) the varactors and pairs
        lose far more than the stated series resistance, and the start-up ratio falls to about 2 at slow, 85 C.
      - high
-     - Tank devices on the RF model in every bench, one instance for each drawn unit; core current 3.0 mA, pairs
-       widened, varactor cut to 16 units a side; the drawn units merged back after extraction.
+     - Tank devices on the RF model in every bench, each with its drawn unit's geometry (equal units on the
+       same nets as one instance with m); core current 3.0 mA, pairs widened, varactor cut to 16 units a side;
+       the drawn units merged back after extraction.
      - gm bench at slow (startup_margin and its mismatch row); core row of the drawn core (core_startup_margin)
    * - R14
      - The gm bench judged every control point at 2.44 GHz, where the tank does not resonate once VCTRL moves it,
@@ -170,9 +171,10 @@ transient at typ.
    * - R17
      - No bench showed the divider dividing, the full tuning-gain sign, or the voltage across the core devices.
      - medium
-     - The wake bench prints the divider's output frequency; a stress record lists the largest voltage across
-       each core device; the full-range tuning-gain record comes with the model.
-     - wake bench (f_div_ghz); make stress
+     - The wake bench prints the divider's output frequency and swing; the divider fixture's latches were given
+       the loop gain to divide at 85 C; a stress record lists the largest voltage across each core device; the
+       full-range tuning-gain record comes with the model.
+     - wake bench (f_div_ghz, div_amp_mv); make stress
    * - R18
      - The frequency drifts by about 13 MHz over microseconds after READY, following the varactor gate behind
        its 1 Mohm.

@@ -51,45 +51,47 @@ its bias, and spice/maize_tank.spice is the top.
 
 The table below gives the worst value of each row over every corner, temperature end and mismatch sample that
 sign-off ran, from the whole `signoff run signoff/maize_tank.toml` that `.ci/run` made on a clean clone of commit
-4e13f30 on 2026-12-24 (the table is written by `make results`). That run was not green: signoff stopped the wake
-runs at typ and the enpulse and ramp runs at its default limit of 30 minutes a run, so their rows read "not
-measured". Those benches now allow 90 minutes; the whole run was not repeated (signoff/pending, ci_time). In
+858a4e3 on 2026-12-25 with an empty HOME (the table is written by `make results`). `.ci/run` passed: SIGNOFF OPEN,
+every measured row met, and only the rows of the model and the logic, not built yet, open in signoff/pending. In
 every row the core is its extraction (build/merged/vco_core.spice) with the bench inductor reattached, and the
 other blocks are schematics, which signoff's label "schematic" names. Phase noise is an estimate from a measured
 impulse sensitivity function and the .noise of each device, not a periodic noise analysis. The drawn core's own
 configuration, `signoff run signoff/vco_core.toml`, ended in SIGNOFF PASS in the same run: DRC clean, LVS matched,
-the planted layout fault caught, and core_startup_margin 2.78 at its worst (slow, 85 C).
+the planted layout fault caught, and core_startup_margin 2.78 at its worst (slow, 85 C). In the same run the
+divider fixture divided at all seven wake runs (f_div_ghz half of f_ghz, 477 to 557 mV peak differential).
 
 <!-- results:begin -->
 | row | limit | worst | unit | run (bench, corner, netlist) | status |
 |---|---|---|---|---|---|
-| tuning_low | <= 2.400 | 2.36945 | GHz | tune, fast temp=85, schematic | met |
-| tuning_high | >= 2.4835 | 2.5111 | GHz | tune, slow temp=-20, schematic | met |
-| phase_noise | <= -110 | -113.73 | dBc/Hz | pn, fast, schematic | met |
-| power | <= 7.5 | | mW | wake | not measured |
-| ready_time | <= 1000 | | ns | wake | not measured |
-| ready_amplitude | >= 400 | | mV | wake | not measured |
-| ready_release | >= 400 | | mV | wake | not measured |
-| ready_threshold | >= 400 | 488.452 | mV | det, slow temp=-20, schematic | met |
-| ready_threshold_mismatch | >= 400 | 429.122 | mV | det, slow temp=-20 sample 2, schematic | met |
-| powerdown_current | <= 2.0 | 0.895531 | uA | pd, fast, schematic | met |
-| startup_margin | >= 2.0 | 2.78144 |  | gm, slow temp=85, schematic | met |
-| startup_margin_mismatch | >= 2.0 | 2.76742 |  | gm, slow temp=85 sample 11, schematic | met |
+| tuning_low | <= 2.400 | 2.36948 | GHz | tune, fast temp=85, schematic | met |
+| tuning_high | >= 2.4835 | 2.51113 | GHz | tune, slow temp=-20, schematic | met |
+| phase_noise | <= -110 | -113.74 | dBc/Hz | pn, fast, schematic | met |
+| power | <= 7.5 | 7.03547 | mW | wake, typ, schematic | met |
+| ready_time | <= 1000 | 313.855 | ns | wake, slow temp=-20, schematic | met |
+| ready_amplitude | >= 400 | 884.28 | mV | wake, slow temp=85, schematic | met |
+| ready_release | >= 400 | 902.862 | mV | wake, slow temp=85, schematic | met |
+| ready_threshold | >= 400 | 486.349 | mV | det, slow temp=-20, schematic | met |
+| ready_threshold_mismatch | >= 400 | 438.274 | mV | det, slow temp=-20 sample 2, schematic | met |
+| powerdown_current | <= 2.0 | 0.89576 | uA | pd, fast, schematic | met |
+| startup_margin | >= 2.0 | 2.78118 |  | gm, slow temp=85, schematic | met |
+| startup_margin_mismatch | >= 2.0 | 2.7409 |  | gm, slow temp=85 sample 9, schematic | met |
 | model_agreement | <= 1.0 | | % | model | not measured |
-| function_typ | >= 2.400, <= 2.4835 | | GHz | wake | not measured |
-| function | >= 400 | | mV | wake | not measured |
-| amplitude_imbalance | <= 5.0 | 0.744646 | % | imb, typ sample 9, schematic | met (stretch) |
+| function_typ | >= 2.400, <= 2.4835 | 2.46316 | GHz | wake, typ, schematic | met |
+| function | >= 400 | 902.885 | mV | wake, slow temp=85, schematic | met |
+| amplitude_imbalance | <= 5.0 | 0.940667 | % | imb, typ sample 9, schematic | met (stretch) |
 | logic_bench | <= 0 | |  | logic | not measured |
 | logic_reset | <= 0 | |  | reset | not measured |
 | logic_setup_slack | >= 0 | | ns | flow | not measured |
 | logic_hold_slack | >= 0 | | ns | flow | not measured |
 | logic_route | <= 0 | |  | flow | not measured |
 | phase_noise_stretch | <= -116 | -115.13 | dBc/Hz | pn, typ, schematic | missed (stretch) |
-| pushing | <= 100 | 49.3667 | MHz/V | push, typ, schematic | met (stretch) |
-| ready_guard_pulse | <= 0 | | ns | enpulse | not measured |
-| ready_recover_pulse | <= 1000 | | ns | enpulse | not measured |
-| ready_guard_ramp | <= 0 | | ns | ramp | not measured |
-| ready_recover_ramp | <= 1000 | | ns | ramp | not measured |
+| pushing | <= 100 | 49.3167 | MHz/V | push, typ, schematic | met (stretch) |
+| ready_guard_pulse | <= 0 | 0.0 | ns | enpulse, typ, schematic | met |
+| ready_recover_pulse | <= 1000 | 29.22 | ns | enpulse, fast, schematic | met |
+| ready_guard_pulse_long | <= 0 | 0.0 | ns | enpulse_long, typ, schematic | met |
+| ready_recover_pulse_long | <= 1000 | 271.98 | ns | enpulse_long, slow, schematic | met |
+| ready_guard_ramp | <= 0 | 0.0 | ns | ramp, typ, schematic | met |
+| ready_recover_ramp | <= 1000 | 0.0 | ns | ramp, typ, schematic | met |
 | dead_tank_ready | <= 0 | 0.0 | ns | deadtank, typ, schematic | met |
 | dead_tank_ready_mismatch | <= 0 | 0.0 | ns | deadtank, typ sample 1, schematic | met |
 <!-- results:end -->

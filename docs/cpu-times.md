@@ -1,27 +1,39 @@
 # maize-tank: CPU time of the benches
 
-With the tank devices on the kit's RF MOS model, the core costs about three to four times the CPU of the default
-model in transient, mostly for its non-quasi-static channel (RF finger-extraction note). The table below gives the
-CPU time of the benches where it was measured in this release. `make cputime` was not run again: one pass costs
-several CPU hours with the RF model. Each figure names its run.
+The tank devices run on the kit's RF MOS model, whose non-quasi-static channel costs about twice the CPU of the
+default model in a whole-circuit transient, even with equal units written as one instance with m (RF
+parallel-units note). The table below is the output of `tclsh scripts/cputime.tcl build/cputime` for the core of commit 4174d0c
+(extracted, equal units with m), measured on 2026-12-24 on this machine (8 cores) with other simulations sharing it. Each line is one
+`signoff sim` of the bench at the corner named, without mismatch samples, timed by /usr/bin/time (user CPU).
+gm, det, pd, imb, push and deadtank came from `make -j2` of their build/cputime targets; tune, wake, pn, enpulse,
+enpulse_long and ramp from the same command run by hand in a copy of the tree while the benches were changed
+(RF parallel-units note), and copied into build/cputime. `make cputime` as a whole was not run again.
 
-| bench | corner | CPU a run | budget a run | run that measured it |
-|---|---|---|---|---|
-| pn | typ | 2196 s | 600 s | the bench's own cpu_s, clean-clone run of 2026-12-24, extracted core |
-| pn | slow | 3013 s | 600 s | the same |
-| pn | fast | 1964 s | 600 s | the same |
-| tune | each crossing | 9 to 11 min | 120 s | `make crossings` on commit 57f0024 (crossings record) |
-| wake | ff, 1.14 V, 85 C | 17 min | 180 s | the same |
-| gm, det, pd | each crossing | seconds | 30, 40, 60 s | the same |
-| enpulse, ramp, wake at typ | every corner | over 30 min of wall time with the machine full | none, 180 s for wake | clean-clone run of 2026-12-24, where signoff stopped them at its 30-minute limit |
+| bench | corner | runs | CPU s, all runs | CPU s a run | budget s a run |
+|---|---|---|---|---|---|
+| deadtank | typ | 1 | 101 | 101 | none set |
+| det | typ | 2 | 67 | 34 | 40 |
+| enpulse | typ | 1 | 1045 | 1045 | none set |
+| enpulse_long | typ | 1 | 1059 | 1059 | none set |
+| gm | slow | 2 | 12 | 6 | 30 |
+| imb | typ | 1 | 59 | 59 | 60 |
+| pd | fast | 1 | 7 | 7 | 60 |
+| pn | typ | 1 | 750 | 750 | 600 |
+| push | typ | 1 | 100 | 100 | 60 |
+| ramp | typ | 1 | 676 | 676 | none set |
+| tune | typ | 2 | 458 | 229 | 120 |
+| wake | typ | 1 | 595 | 595 | 180 |
 
-Every transient bench that holds the core is over the budget of the architecture (hazard R12); gm, det and pd are
-within theirs.
+Over budget (hazard R12): tune (1.9 times), wake (3.3 times), pn (1.25 times) and push (1.7 times); every
+transient of the whole circuit with the RF core is. gm, det, pd and imb are within theirs. The review's extra runs
+(enpulse, enpulse_long, ramp, deadtank) have no budget and are the longest runs of the sign-off.
 
 ## The whole run
 
-`.ci/run` on a clean clone with an empty HOME, on 2026-12-24 on this machine (8 cores), with two other
-simulations sharing the machine for its first hour: it ran for over 90 minutes and was not green, because
-signoff stopped the wake runs at typ (27 C and -20 C) and fast (-20 C) and every enpulse and ramp run at its
-default limit of 30 minutes a run. Those benches now set `minutes = 90`; the whole run was not repeated. It stands
-in signoff/pending (ci_time), against the 30 minutes that the specification aims at.
+`.ci/run` on a clean clone of commit 858a4e3 with an empty HOME, on 2026-12-25 on this machine (8 cores): it
+passed in 3514 s of wall time (58.6 minutes) and 21,995 CPU s. Three long-wake runs (one ngspice each) shared the
+machine for its first 42 minutes. The spec check of `signoff run signoff/maize_tank.toml` took 3417 s; its
+longest runs were the enable-pulse runs (enpulse up to 1445 s, enpulse_long up to 1112 s, both at the slow
+corner), which signoff started last, about 33 minutes in, and which ended the run; the wake runs took up to
+1364 s. That is under the CI's two hours but twice the 30 minutes that the specification aims at, which stands in
+signoff/pending (ci_time).

@@ -58,7 +58,8 @@ f_ghz 2.47142, f_div_ghz 1.23571, amp_mv 936.0 and p_mw 5.986 against 2.47152, 1
 new one. The IP's own figures did not move with the fixture (slow, 85 C: amp_mv 903.0 against 903.5, p_mw 6.102 against
 6.096; typ, 85 C: 929.2 against 927.8). These runs were made on a tree whose merged core (scripts/merge_units.tcl)
 differs from the clean clone's: at slow, -20 C that tree reads f_ghz 2.4714 GHz with either fixture against 2.49356
-in the clean clone, so that shift is the core's, not the divider's.
+in the clean clone, so that shift is the core's, not the divider's (wake start-history note).
 
-Not run on the whole circuit: typ at 27 C and -20 C, fast at -20 C (tt 27 C and ff -20 C were run in the scratch
-deck behind vco_buf only, tt -20 C not at all). No mismatch samples of the divider were run.
+The clean-clone CI run of commit 858a4e3 (2026-12-25) then ran all seven wake runs with the new fixture: f_div_ghz
+was half of f_ghz in each (1.22596 GHz at fast, -20 C to 1.23747 GHz at slow, 85 C), with 477 to 557 mV peak
+differential. No mismatch samples of the divider were run.

@@ -32,6 +32,12 @@ Each at one corner on this machine, one ngspice thread, before and after the par
 - wake, `signoff sim ... wake --corner typ --at temp=27`: 22 minutes alone before, 596 s after; 7.04 mW,
   2.4634 GHz, READY at 211.7 ns, against 7.03 mW, 2.4633 GHz and 211 ns before.
 - core, `signoff run signoff/vco_core.toml`: SIGNOFF PASS, core_startup_margin 2.78144 at slow, 85 C, as before.
+- gm, `signoff sim ... gm --corner slow` (both ends, 16 mismatch samples each): nominal ratios the same (3.1451 at
+  -20 C, 2.7814 at 85 C); over the samples the ratio's sigma grew from 0.0143 to 0.0211 (-20 C) and from 0.0100
+  to 0.0150 (85 C), and the worst sample fell from 2.7674 to 2.7412, as the unaveraged width and length draws
+  predict.
+- tune at slow, -20 C: the six points the same as in the clean-clone run (2.5111 to 2.33031 GHz). The wake bench
+  at slow, -20 C, which has no start-up kick, read 22 MHz lower (wake start-history note).
 - ramp at typ: 1530 CPU s to 2200 ns, 676 s with the early end (at 1210 ns); bad_ns 0 and recover_ns 0 in both.
 - enpulse at typ, all six pulses in one run to 3740 ns: 2857 CPU s, bad_ns 0, recover_ns 196.58. Split: enpulse
   1045 s (bad_ns 0, recover_ns 25.36), enpulse_long 1059 s (bad_ns 0, recover_ns 197.18).

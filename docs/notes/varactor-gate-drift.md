@@ -68,6 +68,9 @@ schematic core. At slow, -20 C (`--corner slow`) the fixed bias read f_err_at_re
 The long wake record (benches/long_wake.sp, `make long-wake`) reads the frequency from READY to 5 us after EN at
 each corner, at about 1.5 CPU hours a corner. Its typical run had not finished when this note was written, and
 slow and fast have not run, so the frequency at READY, 1, 2 and 5 us and the drift are not recorded here yet.
+It was started again at all three corners side by side on the core written with m (RF parallel-units note), and
+stopped after about 7,600 CPU s each, still running, so that the whole CI run had the machine; it has still not
+been run to its end.
 The scratch run of the fix reads the gates 1.5 mV below VB after release, which through RB's time constant and
 the gates' 330 MHz/V (the two variants with a 1 kohm and a 3 kohm path differ by 19 MHz at 57 mV) predicts under
 1 MHz of drift to 5 us; that is an estimate, not the record.
