@@ -6,7 +6,10 @@
 # Prints a Markdown table with one line per row of the specification and of
 # the project: the worst value over every run, the run that gave it and
 # whether the limit is met there. With -into, the table replaces what stands
-# between the results markers of FILE.
+# between the results markers of FILE. signoff labels a run "schematic" when
+# any block in it is; where the configuration's bench holds the drawn core
+# (its cells name vco_core, or its deck or a deck it includes from the project
+# instantiates vco_osc), the label says that the core is extracted.
 
 source [file join [file dirname [info script]] measure.tcl]
 package require csv
@@ -41,6 +44,57 @@ proc read_rows {paths} {
         }
     }
     return $rows
+}
+
+# ---- benches that hold the drawn core ----
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc deck_holds_core {root path} {
+    if {![file exists $path]} { error "bench deck $path is missing" }
+    set text [read_text $path]
+    if {[regexp {\mvco_osc\M} $text]} { return 1 }
+    foreach {whole included} [regexp -all -inline -line {^\.include\s+\$ROOT/(\S+)} $text] {
+        set inner [file join $root $included]
+        if {[file exists $inner] && [regexp {\mvco_osc\M} [read_text $inner]]} { return 1 }
+    }
+    return 0
+}
+
+proc core_benches {root paths} {
+    set holds {}
+    foreach path $paths {
+        set current {}
+        set in_bench 0
+        foreach line [concat [split [read_text $path] \n] {{[end]}}] {
+            set line [string trim $line]
+            if {[string match {\[*} $line]} {
+                if {$in_bench && [dict exists $current name]} {
+                    set held 0
+                    if {[dict exists $current cell] && [string match {*"vco_core"*} [dict get $current cell]]} {
+                        set held 1
+                    } elseif {[dict exists $current deck]} {
+                        set held [deck_holds_core $root [file join $root [dict get $current deck]]]
+                    }
+                    if {$held} { lappend holds [dict get $current name] }
+                }
+                set in_bench [expr {$line eq {[[bench]]}}]
+                set current [dict create]
+                continue
+            }
+            if {!$in_bench || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} continue
+            if {$key eq "cell"} {
+                dict set current cell $value
+            } elseif {$key in {name deck}} {
+                dict set current $key [string trim $value {"}]
+            }
+        }
+    }
+    return $holds
 }
 
 proc read_values {path} {
@@ -88,6 +142,8 @@ if {[llength $argv] < 2} {
 if {[catch {
     set values [read_values [lindex $argv 0]]
     set rows [read_rows [lrange $argv 1 end]]
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set core_benches [core_benches $root [lrange $argv 1 end]]
 } message]} {
     puts stderr "results: $message"
     exit 1
@@ -112,6 +168,9 @@ foreach row $rows {
     }
     lassign [measure::worst $pairs min] label least
     lassign $label where value netlist
+    if {$netlist eq "schematic" && $bench in $core_benches} {
+        set netlist "core extracted"
+    }
     set status [expr {$least >= 0 ? "met" : "missed"}]
     if {$stretch} { set status "$status (stretch)" }
     lappend lines "| $name | [limit_text $row] | $value | $unit | $bench, $where, $netlist | $status |"

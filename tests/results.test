@@ -52,4 +52,30 @@ test missing {a missing values file fails} -body {
     lindex [table no_such_values.csv] 0
 } -result 1
 
+# ---- the label of runs that hold the drawn core ----
+proc labelled {benches} {
+    catch {exec tclsh $::script [file join $::cases results_values.csv] \
+        [file join $::cases results_limits.toml] [file join $::cases $benches] 2>@1} output
+    return [list [line_of $output power] [line_of $output tuning_high]]
+}
+
+test label-core {a deck that instantiates the core and a command whose cells name it say so} -body {
+    lmap line [labelled results_benches.toml] { string match "*, core extracted | met |" $line }
+} -result {1 1}
+
+test label-plain {benches without the core keep signoff's label} -body {
+    lmap line [labelled results_benches_plain.toml] { string match "*, schematic | met |" $line }
+} -result {1 1}
+
+test label-missing-deck {a bench deck that is missing fails} -body {
+    set bad [file join [tcltest::temporaryDirectory] results_bad_benches.toml]
+    set handle [open $bad w]
+    puts $handle "\[\[bench\]\]\nname = \"wake\"\ndeck = \"tests/cases/none.sp\""
+    close $handle
+    set code [catch {exec tclsh $::script [file join $::cases results_values.csv] \
+        [file join $::cases results_limits.toml] $bad 2>@1}]
+    file delete $bad
+    set code
+} -result 1
+
 cleanupTests
