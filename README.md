@@ -61,6 +61,12 @@ configuration, `signoff run signoff/vco_core.toml`, ended in SIGNOFF PASS in the
 the planted layout fault caught, and core_startup_margin 2.78 at its worst (slow, 85 C). In the same run the
 divider fixture divided at all seven wake runs (f_div_ghz half of f_ghz, 477 to 557 mV peak differential).
 
+The band's margins on the extracted core: the lowest frequency at VCTRL 1.1 V is 2.36948 GHz (fast, 85 C), 30.5 MHz
+under 2.400 GHz; the highest at 0.1 V is 2.51113 GHz (slow, -20 C), 27.6 MHz over 2.4835 GHz, short of the 30 MHz
+aimed at. At two crossings of passives against transistors, run outside CI by `make crossings`, the band misses an
+edge: its bottom by 1.4 MHz (ss, 1.14 V, -20 C, res and cap bcs) and its top by 15.6 MHz (ff, 1.26 V, 85 C, res and
+cap wcs); every other row holds at every crossing (docs/crossings.md, signoff/pending).
+
 <!-- results:begin -->
 | row | limit | worst | unit | run (bench, corner, netlist) | status |
 |---|---|---|---|---|---|
@@ -146,6 +152,9 @@ then prints signoff/pending.
 | `make results` | the table of section 2 from the last sign-off run |
 | `make tune-record` | one long tune run a corner, against the short readings of the tune bench |
 | `make cputime` | the CPU time of one run of each bench (run with -j), the table of docs/cpu-times.md |
+| `make crossings` | the shortest bench of each block at each crossing of the ranges, the table of docs/crossings.md |
+| `make stress` | the largest voltage across each core device at each corner, docs/stress-record.md |
+| `make long-wake` | the frequency from READY to 5 us at each corner (over two CPU hours a corner; not yet run to its end) |
 
 ## 6. Sign-off
 

@@ -23,7 +23,7 @@ that the row runs at.
 | R12 CI time | CPU-time table (cpu-times.md) and the whole run's wall time | `.ci/run` on a clean clone passed in 58.6 minutes on 8 cores (2026-12-25), twice the 30 minutes aimed at (signoff/pending, ci_time); tune, wake, pn and push are over their CPU budgets with the RF core; gm, det, pd and imb within theirs |
 | R13 tank devices on the kit's RF model, start-up margin | gm bench on the extracted core with each drawn unit's geometry on the RF model (equal units on the same nets as one instance with m), slow corner at both ends with 16 mismatch samples (startup_margin, startup_margin_mismatch); core bench of signoff/vco_core.toml at every corner and both ends (core_startup_margin) | start-up ratio 2.781 worst nominal and 2.741 worst sample (slow, 85 C, sample 9), clean-clone run of 2026-12-25; core_startup_margin 2.781 worst (slow, 85 C, `signoff run signoff/vco_core.toml` in the same run); met |
 | R14 start-up read at 2.44 GHz instead of the resonance | gm bench reads each control point where the admittance's imaginary part is zero and prints that frequency | small-signal resonance 2.343 to 2.557 GHz over VCTRL, both temperature ends and the samples at slow |
-| R15 tank parasitics and the high band edge | tune rows on the extracted core; CT trimmed on the extraction (varactor-gain note and the RF start-up note) | band 2.36948 GHz (fast, 85 C) to 2.51113 GHz (slow, -20 C) at the worst edges, clean-clone run of 2026-12-25: 30.5 and 27.6 MHz of margin, the second under the 30 MHz aimed at; the passive crossings move the band further (crossings record, signoff/pending) |
+| R15 tank parasitics and the high band edge | tune rows on the extracted core; CT trimmed on the extraction (varactor-gain note and the RF start-up note) | band 2.36948 GHz (fast, 85 C) to 2.51113 GHz (slow, -20 C) at the worst edges, clean-clone run of 2026-12-25: 30.5 and 27.6 MHz of margin, the second under the 30 MHz aimed at; at the two passive crossings the band misses an edge by 1.4 and 15.6 MHz (crossings record of 2026-12-25, signoff/pending) |
 | R16 threshold mismatch at typical only | det bench, 12 mismatch samples at each corner and both temperature ends (ready_threshold_mismatch) | falling trip 486 mV worst nominal (slow, -20 C), 438 mV worst sample (slow, -20 C, sample 2), clean-clone run of 2026-12-25; met |
 | R17 divider, tuning-gain sign, device stress | wake bench prints f_div_ghz and div_amp_mv (divider-hot note: the fixture's latches had too little loop gain at 85 C and were given more); `make stress` (stress-record.md); the full-range tuning-gain record comes with the model | f_div_ghz half of f_ghz in all seven wake runs (1.22596 to 1.23747 GHz), 477 to 557 mV peak differential, clean-clone run of 2026-12-25; largest stress 1.370 V (NMOS pair gate to bulk, slow) against the kit's 1.6 V |
 | R18 frequency drift after READY | wake bench f_err_at_ready_mhz; `make long-wake` (varactor-gate drift note); wake start-history note | f_err_at_ready_mhz 0.8 to 5.0 MHz over the seven wake runs, clean-clone run of 2026-12-25; at slow, -20 C the frequency read from 500 ns depends on when READY rose (22 MHz between two netlists of the same core); the long-wake record has not been run to its end (open in signoff/pending) |
