@@ -13,31 +13,35 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 package require csv
+package require fileutil
 
-# ---- rows from the configuration files ----
-# Only the keys of [[spec]] tables that the table needs are read.
-proc read_rows {paths} {
-    set rows {}
+# ---- tables from the configuration files ----
+# The keys of [[KIND]] tables that the table needs, quotes trimmed; a list
+# value such as cell = ["a", "b"] stays as written.
+proc read_tables {paths kind keys} {
+    set tables {}
     foreach path $paths {
-        set handle [open $path r]
-        set text [read $handle]
-        close $handle
         set current {}
-        set in_spec 0
-        foreach line [split $text \n] {
+        set inside 0
+        foreach line [split [fileutil::cat $path] \n] {
             set line [string trim $line]
             if {[string match {\[*} $line]} {
-                if {$in_spec} { lappend rows $current }
-                set in_spec [expr {$line eq {[[spec]]}}]
+                if {$inside} { lappend tables $current }
+                set inside [expr {$line eq "\[\[$kind\]\]"}]
                 set current [dict create]
                 continue
             }
-            if {!$in_spec || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} continue
-            if {$key ni {name figure min max unit stretch}} continue
+            if {!$inside || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} continue
+            if {$key ni $keys} continue
             dict set current $key [string trim $value {"}]
         }
-        if {$in_spec} { lappend rows $current }
+        if {$inside} { lappend tables $current }
     }
+    return $tables
+}
+
+proc read_rows {paths} {
+    set rows [read_tables $paths spec {name figure min max unit stretch}]
     foreach row $rows {
         foreach key {name figure} {
             if {![dict exists $row $key]} { error "a \[\[spec\]\] row has no $key" }
@@ -47,52 +51,29 @@ proc read_rows {paths} {
 }
 
 # ---- benches that hold the drawn core ----
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc deck_holds_core {root path} {
     if {![file exists $path]} { error "bench deck $path is missing" }
-    set text [read_text $path]
+    set text [fileutil::cat $path]
     if {[regexp {\mvco_osc\M} $text]} { return 1 }
     foreach {whole included} [regexp -all -inline -line {^\.include\s+\$ROOT/(\S+)} $text] {
         set inner [file join $root $included]
-        if {[file exists $inner] && [regexp {\mvco_osc\M} [read_text $inner]]} { return 1 }
+        if {[file exists $inner] && [regexp {\mvco_osc\M} [fileutil::cat $inner]]} { return 1 }
     }
     return 0
 }
 
 proc core_benches {root paths} {
     set holds {}
-    foreach path $paths {
-        set current {}
-        set in_bench 0
-        foreach line [concat [split [read_text $path] \n] {{[end]}}] {
-            set line [string trim $line]
-            if {[string match {\[*} $line]} {
-                if {$in_bench && [dict exists $current name]} {
-                    set held 0
-                    if {[dict exists $current cell] && [string match {*"vco_core"*} [dict get $current cell]]} {
-                        set held 1
-                    } elseif {[dict exists $current deck]} {
-                        set held [deck_holds_core $root [file join $root [dict get $current deck]]]
-                    }
-                    if {$held} { lappend holds [dict get $current name] }
-                }
-                set in_bench [expr {$line eq {[[bench]]}}]
-                set current [dict create]
-                continue
-            }
-            if {!$in_bench || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} continue
-            if {$key eq "cell"} {
-                dict set current cell $value
-            } elseif {$key in {name deck}} {
-                dict set current $key [string trim $value {"}]
-            }
+    foreach bench [read_tables $paths bench {name deck cell}] {
+        if {![dict exists $bench name]} continue
+        if {[dict exists $bench cell] && [string match {*"vco_core"*} [dict get $bench cell]]} {
+            set held 1
+        } elseif {[dict exists $bench deck]} {
+            set held [deck_holds_core $root [file join $root [dict get $bench deck]]]
+        } else {
+            set held 0
         }
+        if {$held} { lappend holds [dict get $bench name] }
     }
     return $holds
 }

@@ -6,7 +6,7 @@ parallel-units note). The table below is the output of `tclsh scripts/cputime.tc
 (extracted, equal units with m), measured on 2026-12-24 on this machine (8 cores) with other simulations sharing it. Each line is one
 `signoff sim` of the bench at the corner named, without mismatch samples, timed by /usr/bin/time (user CPU).
 gm, det, pd, imb, push and deadtank came from `make -j2` of their build/cputime targets; tune, wake, pn, enpulse,
-enpulse_long and ramp from the same command run by hand in a copy of the tree while the benches were changed
+enpulse_long and ramp from the same command, run in a copy of the tree while the benches were changed
 (RF parallel-units note), and copied into build/cputime. `make cputime` as a whole was not run again.
 
 | bench | corner | runs | CPU s, all runs | CPU s a run | budget s a run |
