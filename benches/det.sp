@@ -33,6 +33,9 @@ XIREF  nbias  vbench iref_src
 XMREF  nbias  nbias 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 VENIN  enin   0 {vdd}
 XEN    enin   en vbench 0 en_drv
+* the bias flag held high from the same enable: this bench judges the
+* detector's threshold, and the core's bias is not in it
+XBOK   enin   bias_ok vbench 0 en_drv
 XLOAD  ready  vbench 0 ready_load
 
 * ---- tank drive ----
@@ -53,7 +56,7 @@ RSN  srcn tankn 200
 XBUF vdd 0 tankp tankn outp outn nbias bias_en bias_en_b vco_buf
 XDIV outp outn vbench 0 div_load
 XDET vdd 0 outp outn nbias det_en det_en_b amp_ok amp_det
-XCTL vdd 0 en amp_ok ready pre pre_b bias_en bias_en_b det_en det_en_b wake_ctrl
+XCTL vdd 0 en amp_ok bias_ok ready pre pre_b bias_en bias_en_b det_en det_en_b wake_ctrl
 
 .control
 set num_threads=1

@@ -223,7 +223,7 @@ proc pn::bench_circuit {context vctrl injections} {
         "xdrv4    pre_b     pre     vbench 0 sg13g2_inv_1" \
         "" \
         "* ---- core, buffer, tank inductor, divider ----" \
-        "xcore    vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b vco_osc" \
+        "xcore    vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b bias_ok vco_osc" \
         "xbuf     vdd 0 tankp tankn outp outn nbias bias_en bias_en_b vco_buf" \
         "xtank    tankp tankn tank_l" \
         "xdiv     outp outn vbench 0 div_load" \
@@ -672,7 +672,7 @@ proc pn::slow_deck {context means groups folder noisy_filter} {
         "xdrv2    bias_en_b bias_en vbench 0 sg13g2_inv_1" \
         "xdrv3    pre       pre_in  vbench 0 sg13g2_buf_2" \
         "xdrv4    pre_b     pre     vbench 0 sg13g2_inv_1" \
-        "xcore    vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b vco_osc" \
+        "xcore    vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b bias_ok vco_osc" \
         "xbuf     vdd 0 tankp tankn outp outn nbias bias_en bias_en_b vco_buf" \
         "xdiv     outp outn vbench 0 div_load" \
         [format "VTP      tankp    0  dc %.6f" [dict get $means tankp]] \

@@ -6,6 +6,7 @@
 module wake_ctrl (
     input  wire EN,
     input  wire AMP_OK,
+    input  wire BIAS_OK,
     output wire READY,
     output wire PRE,
     output wire PRE_B,
@@ -17,11 +18,15 @@ module wake_ctrl (
 
     wire en_d1;
     wire en_d2;
+    wire settled;
 
     // ready and precharge
-    assign READY = EN & AMP_OK;
-    assign PRE   = EN & ~AMP_OK;
-    assign PRE_B = ~PRE;
+    // The precharge opens only once the amplitude and the bias are both
+    // there, so every slow node is released at its running level.
+    assign settled = AMP_OK & BIAS_OK;
+    assign READY   = EN & settled;
+    assign PRE     = EN & ~settled;
+    assign PRE_B   = ~PRE;
 
     // detector clear
     assign DET_EN   = EN;

@@ -10,7 +10,7 @@
 set flow_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $flow_root scripts verilog_spice.tcl]
 
-set flow_ports   {VDD VSS EN AMP_OK READY PRE PRE_B BIAS_EN BIAS_EN_B DET_EN DET_EN_B}
+set flow_ports   {VDD VSS EN AMP_OK BIAS_OK READY PRE PRE_B BIAS_EN BIAS_EN_B DET_EN DET_EN_B}
 set flow_corners {slow fast}
 set flow_derate  {early 0.9500 late 1.0500}
 

@@ -5,7 +5,7 @@
 .subckt maize_tank VDD VSS IREF VCTRL EN TANKP TANKN OUTP OUTN READY
 
 * core: pairs, varactors and tail mirror with their slow bias
-xcore VDD VSS TANKP TANKN VCTRL IREF NBIAS BIAS_EN BIAS_EN_B PRE PRE_B vco_osc
+xcore VDD VSS TANKP TANKN VCTRL IREF NBIAS BIAS_EN BIAS_EN_B PRE PRE_B BIAS_OK vco_osc
 
 * output buffer into the divider
 xbuf  VDD VSS TANKP TANKN OUTP OUTN NBIAS BIAS_EN BIAS_EN_B vco_buf
@@ -14,6 +14,6 @@ xbuf  VDD VSS TANKP TANKN OUTP OUTN NBIAS BIAS_EN BIAS_EN_B vco_buf
 xdet  VDD VSS OUTP OUTN NBIAS DET_EN DET_EN_B AMP_OK amp_det
 
 * wake logic
-xctl  VDD VSS EN AMP_OK READY PRE PRE_B BIAS_EN BIAS_EN_B DET_EN DET_EN_B wake_ctrl
+xctl  VDD VSS EN AMP_OK BIAS_OK READY PRE PRE_B BIAS_EN BIAS_EN_B DET_EN DET_EN_B wake_ctrl
 
 .ends maize_tank
