@@ -2,7 +2,12 @@
 # Makefile: build and check maize-tank
 # ------------------------------------------------------------------------------
 
-PDK_ROOT  ?= /opt/pdk
+# ---- tools; defaults for a login shell that sets none of them ----
+PDK_ROOT   ?= /opt/pdk
+FLOW_HOME  ?= /opt/orfs/flow
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT FLOW_HOME PYTHON_EXE
+
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS    := vco_core vco_bias vco_buf amp_det
 CONFIG    := signoff/maize_tank.toml
@@ -50,7 +55,6 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # The layout is drawn anew on every call (under two seconds), so a patched
 # script in a copy of the project is always the one drawn.
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT     := $(BUILD)/layout/vco_core.gds
 MERGED     := $(BUILD)/merged/vco_core.spice
 
