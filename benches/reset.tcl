@@ -2,8 +2,10 @@
 # reset.tcl: wake logic under reset in Icarus
 # ------------------------------------------------------------------------------
 # Compiles rtl/wake_ctrl.sv with the kit cells it instantiates and the reset
-# testbench, runs it and counts the outputs that are X or Z. A compiler
-# message of any kind, a failed run or an unparsed log line fails the bench.
+# testbench, runs it and counts the outputs that are X or Z. Every output
+# port of the RTL must be checked at every check time. A compiler message of
+# any kind, a failed run, an unparsed log line or an output left unchecked
+# fails the bench.
 
 set reset_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $reset_root scripts kit_cells.tcl]
@@ -13,6 +15,7 @@ namespace eval reset {
     variable root         $::reset_root
     variable kit_verilog  ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
     variable rtl          {rtl/wake_ctrl.sv}
+    variable module       wake_ctrl
     variable testbench    benches/reset_tb.sv
 }
 
@@ -27,6 +30,7 @@ proc reset::main {} {
     variable kit_verilog
     variable rtl
     variable testbench
+    variable module
     global env
 
     foreach key {PDK_ROOT} {
@@ -40,6 +44,9 @@ proc reset::main {} {
     # ---- sources ----
     set sources {}
     foreach path $rtl { lappend sources [file join $root $path] }
+    set handle [open [lindex $sources 0] r]
+    set outputs [reset_count::outputs [read $handle] $module]
+    close $handle
     set cells [file join $dir kit_cells.v]
     kit_cells::write $sources [file join $env(PDK_ROOT) $kit_verilog] $cells
 
@@ -58,11 +65,13 @@ proc reset::main {} {
         error "vvp failed: $message"
     }
     set handle [open $log r]
-    set result [reset_count::count [read $handle]]
+    set text [read $handle]
     close $handle
+    set result [reset_count::count $text $outputs]
 
     foreach item [dict get $result names] { puts "unknown: $item" }
     puts "checks = [dict get $result checks]"
+    puts "check_times = [dict get $result times]"
     puts "unknown_outputs = [dict get $result unknown]"
 }
 
