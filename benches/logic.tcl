@@ -3,8 +3,9 @@
 # ------------------------------------------------------------------------------
 # The RTL and the kit delay cells it instantiates are compiled by Icarus for
 # d_cosim, the model is the compiled build/model/vco.osdi, and ngspice runs a
-# live tank, a dead tank and a supply ramp. scripts/logic_check.tcl counts
-# the failed checks. A missing tool or model, a compiler message, a simulator
+# live tank, a dead tank, a supply ramp and a bias flag held late.
+# scripts/logic_check.tcl checks every output in every state and counts the
+# failed checks. A missing tool or model, a compiler message, a simulator
 # error or a missing trace fails the bench.
 
 set logic_root [file dirname [file dirname [file normalize [info script]]]]
@@ -17,7 +18,7 @@ namespace eval logic {
     variable rtl          {rtl/wake_ctrl.sv}
     variable wrapper      benches/logic_cosim.sv
     variable model        build/model/vco.osdi
-    variable decks        {benches/logic_live.sp benches/logic_dead.sp benches/logic_ramp.sp}
+    variable decks        {benches/logic_live.sp benches/logic_dead.sp benches/logic_ramp.sp benches/logic_late.sp}
     variable rig          benches/logic_rig.inc
 
     # Kit Liberty, typical 1.20 V and 25 C: cell_rise and cell_fall of
@@ -116,7 +117,7 @@ proc logic::main {} {
         error "iverilog:\n$output"
     }
 
-    # ---- live tank, dead tank, supply ramp ----
+    # ---- live tank, dead tank, supply ramp, late bias flag ----
     file copy -force [file join $root $rig] $dir
     foreach deck $decks {
         file copy -force [file join $root $deck] $dir
@@ -127,12 +128,7 @@ proc logic::main {} {
     }
 
     # ---- checks ----
-    set result [logic_check::judge $dir]
-    dict for {name count} [dict get $result counts] { puts "$name = $count" }
-    foreach name {wake_ns recover_ns release_lead_ns ramp_ready_ns} {
-        if {[dict get $result $name] ne ""} { puts [format "%s = %.3f" $name [dict get $result $name]] }
-    }
-    puts "failures = [dict get $result failures]"
+    puts [logic_check::report [logic_check::judge $dir]]
 }
 
 if {[catch logic::main message]} {

@@ -7,13 +7,14 @@
 // both vectors ascend. The release delay cells take their kit timing from
 // release.sdf, written by the bench into the run folder.
 module wake_cosim (
-    input  wire [0:1] inputs,    // EN, AMP_OK
+    input  wire [0:2] inputs,    // EN, AMP_OK, BIAS_OK
     output wire [0:6] outputs    // READY, PRE, PRE_B, BIAS_EN, BIAS_EN_B, DET_EN, DET_EN_B
 );
 
     wake_ctrl dut (
         .EN        (inputs[0]),
         .AMP_OK    (inputs[1]),
+        .BIAS_OK   (inputs[2]),
         .READY     (outputs[0]),
         .PRE       (outputs[1]),
         .PRE_B     (outputs[2]),

@@ -22,14 +22,14 @@ VEN   ENSRC 0  pwl(0 0  100n 0  100.1n {vdd}
 .control
 set num_threads=1
 pre_osdi vco.osdi
-save v(vdd) v(en) v(amp_ok) v(ready) v(pre) v(bias_en) v(nvco#amp)
+save v(vdd) v(en) v(amp_ok) v(bias_ok) v(ready) v(pre) v(pre_b) v(bias_en) v(bias_en_b) v(det_en) v(det_en_b) v(nvco#amp)
 * the step is bounded by the model ($bound_step)
 tran 25p 6624n 0
-linearize v(vdd) v(en) v(amp_ok) v(ready) v(pre) v(bias_en) v(nvco#amp)
+linearize v(vdd) v(en) v(amp_ok) v(bias_ok) v(ready) v(pre) v(pre_b) v(bias_en) v(bias_en_b) v(det_en) v(det_en_b) v(nvco#amp)
 * the model's envelope state is its peak differential output amplitude
 let amp = v(nvco#amp)
 set wr_singlescale
 set wr_vecnames
-wrdata logic_live.txt v(vdd) v(en) v(amp_ok) v(ready) v(pre) v(bias_en) amp
+wrdata logic_live.txt v(vdd) v(en) v(amp_ok) v(bias_ok) v(ready) v(pre) v(pre_b) v(bias_en) v(bias_en_b) v(det_en) v(det_en_b) amp
 .endc
 .end

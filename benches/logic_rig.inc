@@ -13,8 +13,9 @@ VCTL  VCTRL 0  {vctrl}
 
 * ---- oscillator model ----
 * The checks read the envelope state, not the carrier, so 8 steps a period
-* (the model's least, a fifth of its default) are enough.
-NVCO  VDD 0 VCTRL BIAS_EN OUTP OUTN AMP_OK  vco_logic
+* (the model's least, a fifth of its default) are enough. BIAS_OK is the
+* model's bias-settled flag; a deck may hold it low through a switch.
+NVCO  VDD 0 VCTRL BIAS_EN OUTP OUTN AMP_OK BIAS_OK  vco_logic
 .model vco_logic vco_model dead={dead} steps=8
 
 * ---- enable source: 100 ps edges through 1 kohm into a kit input ----
@@ -22,13 +23,15 @@ REN   ENSRC EN  1k
 CEN   EN    0   5f
 
 * ---- analog to logic ----
-ABIN  [EN AMP_OK] [EN_D AMP_OK_D]  bridge_in
+ABIN  [EN AMP_OK BIAS_OK] [EN_D AMP_OK_D BIAS_OK_D]  bridge_in
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p
 
 * ---- wake logic (Icarus) ----
-AWAKE [EN_D AMP_OK_D]
+* 20 ps, not 5: BIAS_OK answers BIAS_EN at once, and at 5 ps the
+* co-simulation ran ahead of ngspice's time (doc/notes/logic-cosim-time-reversal.md)
+AWAKE [EN_D AMP_OK_D BIAS_OK_D]
 +     [READY_D PRE_D PRE_B_D BIAS_EN_D BIAS_EN_B_D DET_EN_D DET_EN_B_D]  wake_logic
-.model wake_logic d_cosim simulation="ivlng" sim_args=["wake_cosim.vvp"] delay=5p
+.model wake_logic d_cosim simulation="ivlng" sim_args=["wake_cosim.vvp"] delay=20p
 
 * ---- logic to analog: 20 ps edges, unknown at half the supply ----
 ABOUT [READY_D PRE_D PRE_B_D BIAS_EN_D BIAS_EN_B_D DET_EN_D DET_EN_B_D]

@@ -110,7 +110,7 @@ proc model_bench::model_deck {context parameters vctrl folder} {
         "xlf      vctrl    vsrc    loop_filter" \
         [format "VEN      en_in    0  pwl(0 0 %.4e 0 %.4e \{vdd\})" [setting enable_at] [expr {[setting enable_at] + 50e-12}]] \
         "xdrv     bias_en  en_in   vbench 0 sg13g2_buf_2" \
-        "NVCO     vdd 0 vctrl bias_en outp outn amp_ok vco_fit" \
+        "NVCO     vdd 0 vctrl bias_en outp outn amp_ok bias_ok vco_fit" \
         "xdiv     outp outn vbench 0 div_load" \
         [model_card $parameters] \
         "+ t_settle   = 0" \

@@ -9,9 +9,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module vco_model(VDD, VSS, VCTRL, BIAS_EN, OUTP, OUTN, AMP_OK);
-    inout VDD, VSS, VCTRL, BIAS_EN, OUTP, OUTN, AMP_OK;
-    electrical VDD, VSS, VCTRL, BIAS_EN, OUTP, OUTN, AMP_OK;
+module vco_model(VDD, VSS, VCTRL, BIAS_EN, OUTP, OUTN, AMP_OK, BIAS_OK);
+    inout VDD, VSS, VCTRL, BIAS_EN, OUTP, OUTN, AMP_OK, BIAS_OK;
+    electrical VDD, VSS, VCTRL, BIAS_EN, OUTP, OUTN, AMP_OK, BIAS_OK;
     electrical phase, amp, det, bias;
 
     // ---- tuning curve: tank with a tanh-shaped varactor; model bench, typ ----
@@ -100,10 +100,13 @@ module vco_model(VDD, VSS, VCTRL, BIAS_EN, OUTP, OUTN, AMP_OK);
         I(det) <+ -t_scale * (target - V(det)) / det_lag;
 
         // outputs through their resistance
+        // BIAS_OK: high once the bias state has settled, as the growth starts;
+        // low at once with BIAS_EN, as the bias block's nor2 holds it
         swing = 0.5 * max(V(amp), 0) * cos(V(phase));
-        I(OUTP, VSS)   <+ (V(OUTP, VSS) - (vcm + swing)) / rout;
-        I(OUTN, VSS)   <+ (V(OUTN, VSS) - (vcm - swing)) / rout;
-        I(AMP_OK, VSS) <+ (V(AMP_OK, VSS) - V(VDD, VSS) * d_level) / rout;
+        I(OUTP, VSS)    <+ (V(OUTP, VSS) - (vcm + swing)) / rout;
+        I(OUTN, VSS)    <+ (V(OUTN, VSS) - (vcm - swing)) / rout;
+        I(AMP_OK, VSS)  <+ (V(AMP_OK, VSS) - V(VDD, VSS) * d_level) / rout;
+        I(BIAS_OK, VSS) <+ (V(BIAS_OK, VSS) - V(VDD, VSS) * en * settled) / rout;
 
         $bound_step(1 / (steps * max(abs(f), 1e8)));
     end

@@ -3,10 +3,11 @@
 # logic_check.tcl: failed checks of the wake logic around the model
 # ------------------------------------------------------------------------------
 # Usage: tclsh scripts/logic_check.tcl [FOLDER]
-# Reads logic_live.txt, logic_dead.txt and logic_ramp.txt (time, v(vdd),
-# v(en), v(amp_ok), v(ready), v(pre), v(bias_en), amp) from FOLDER, else
-# $SIGNOFF_DIR or the current folder. Each check counts one failure for each
-# interval or event that breaks it; failures is their sum.
+# Reads logic_live.txt, logic_dead.txt, logic_ramp.txt and logic_late.txt
+# (time, v(vdd), the three inputs, the seven outputs and amp) from FOLDER,
+# else $SIGNOFF_DIR or the current folder. Each check counts one failure for
+# each interval or event that breaks it, and each combination of the inputs
+# that no run visits counts one; failures is their sum.
 
 set logic_check_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $logic_check_root scripts measure.tcl]
@@ -14,9 +15,14 @@ source [file join $logic_check_root scripts measure.tcl]
 namespace eval logic_check {
     variable limit_v    0.400
     variable wake_s     1e-6
-    # bridge and edge delays of the bench, about 30 ps
+    # bridge, co-simulation and edge delays of the bench, about 45 ps
     variable settle_s   0.1e-9
-    variable columns    {time v(vdd) v(en) v(amp_ok) v(ready) v(pre) v(bias_en) amp}
+    # two kit delay cells, 0.72 ns at typical, and the bench's edges
+    variable release_s  1.0e-9
+    variable inputs     {en amp_ok bias_ok}
+    variable outputs    {ready pre pre_b bias_en bias_en_b det_en det_en_b}
+    variable columns    {time v(vdd) v(en) v(amp_ok) v(bias_ok) v(ready) v(pre) v(pre_b)
+                         v(bias_en) v(bias_en_b) v(det_en) v(det_en_b) amp}
 }
 
 # ---- trace ----
@@ -25,6 +31,8 @@ namespace eval logic_check {
 # supply ramp does not move the threshold.
 proc logic_check::read_run {path} {
     variable columns
+    variable inputs
+    variable outputs
     set table [measure::read_table $path]
     set run [dict create]
     foreach name $columns {
@@ -38,18 +46,24 @@ proc logic_check::read_run {path} {
     set threshold [expr {[lindex [dict get $run vdd] end] / 2.0}]
     if {$threshold <= 0} { error "$path: supply not positive at the end" }
     dict set run threshold $threshold
-    foreach signal {en amp_ok ready pre bias_en} {
+    foreach signal [concat $inputs $outputs] {
         set levels {}
         foreach v [dict get $run $signal] {
             lappend levels [expr {$v > $threshold}]
         }
         dict set run level_$signal $levels
     }
+    foreach signal [concat $inputs $outputs] {
+        dict set run edges_$signal [edges $run $signal]
+    }
+    dict set run near_inputs [settling $run $inputs 1]
     return $run
 }
 
-# Crossings through half the supply: list of {time rising}
+# Crossings through half the supply: list of {time rising}; read_run keeps
+# them for each signal
 proc logic_check::edges {run signal} {
+    if {[dict exists $run edges_$signal]} { return [dict get $run edges_$signal] }
     set result {}
     set times  [dict get $run time]
     set values [dict get $run $signal]
@@ -95,10 +109,12 @@ proc logic_check::runs {flags} {
     return $count
 }
 
-# Sample flags: within settle_s after any edge of the given signals
-proc logic_check::settling {run signals} {
+# Sample flags: within settle_s after any edge of the given signals, or of
+# the start of the run with start set, where the inputs take their values
+proc logic_check::settling {run signals {start 0}} {
     variable settle_s
     set marks {}
+    if {$start} { lappend marks [lindex [dict get $run time] 0] }
     foreach signal $signals {
         foreach edge [edges $run $signal] { lappend marks [lindex $edge 0] }
     }
@@ -191,14 +207,102 @@ proc logic_check::release_order {run} {
     return [lindex [release_lead $run] 0]
 }
 
-# PRE = EN and not AMP_OK, away from the edges of either
-proc logic_check::precharge {run} {
+# ---- every output in every state ----
+# Runs of samples, away from the edges of the inputs, at which an output
+# differs from the level expected of it; expected is one level a sample
+proc logic_check::differs {run output expected} {
     set flags {}
-    foreach en [dict get $run level_en] ok [dict get $run level_amp_ok] \
-            pre [dict get $run level_pre] near [settling $run {en amp_ok}] {
-        lappend flags [expr {!$near && $pre != ($en && !$ok)}]
+    foreach level [dict get $run level_$output] want $expected near [dict get $run near_inputs] {
+        lappend flags [expr {!$near && $level != $want}]
     }
     return [runs $flags]
+}
+
+# READY = EN and AMP_OK and BIAS_OK
+proc logic_check::ready_function {run} {
+    set expected {}
+    foreach en [dict get $run level_en] ok [dict get $run level_amp_ok] bias [dict get $run level_bias_ok] {
+        lappend expected [expr {$en && $ok && $bias}]
+    }
+    return [differs $run ready $expected]
+}
+
+# PRE = EN and not (AMP_OK and BIAS_OK)
+proc logic_check::precharge {run} {
+    set expected {}
+    foreach en [dict get $run level_en] ok [dict get $run level_amp_ok] bias [dict get $run level_bias_ok] {
+        lappend expected [expr {$en && !($ok && $bias)}]
+    }
+    return [differs $run pre $expected]
+}
+
+# PRE_B = not PRE
+proc logic_check::precharge_b {run} {
+    return [differs $run pre_b [lmap pre [dict get $run level_pre] {expr {!$pre}}]]
+}
+
+# DET_EN = EN
+proc logic_check::detector {run} {
+    return [differs $run det_en [dict get $run level_en]]
+}
+
+# DET_EN_B = not EN
+proc logic_check::detector_b {run} {
+    return [differs $run det_en_b [lmap en [dict get $run level_en] {expr {!$en}}]]
+}
+
+# BIAS_EN high whenever EN is, away from EN's edges
+proc logic_check::bias_enable {run} {
+    set flags {}
+    foreach en [dict get $run level_en] bias [dict get $run level_bias_en] near [settling $run en] {
+        lappend flags [expr {!$near && $en && !$bias}]
+    }
+    return [runs $flags]
+}
+
+# BIAS_EN_B = not BIAS_EN, away from the edges of EN and BIAS_EN and from
+# the first release_s of the run, while the release cells start unknown
+# (the reset test judges power-up)
+proc logic_check::bias_complement {run} {
+    variable release_s
+    set start [expr {[lindex [dict get $run time] 0] + $release_s}]
+    set flags {}
+    foreach t [dict get $run time] bias [dict get $run level_bias_en] bias_b [dict get $run level_bias_en_b] \
+            near [settling $run {en bias_en} 1] {
+        lappend flags [expr {!$near && $t > $start && $bias == $bias_b}]
+    }
+    return [runs $flags]
+}
+
+# BIAS_EN low once EN has been low for release_s
+proc logic_check::bias_release {run} {
+    variable release_s
+    set since 0.0
+    set flags {}
+    foreach t [dict get $run time] en [dict get $run level_en] bias [dict get $run level_bias_en] {
+        if {$en} { set since "" } elseif {$since eq ""} { set since $t }
+        lappend flags [expr {!$en && $t - $since > $release_s && $bias}]
+    }
+    return [runs $flags]
+}
+
+# ---- states ----
+# Time spent in each combination of EN, AMP_OK and BIAS_OK (key "EAB", one
+# digit each) away from the edges of the inputs, in seconds
+proc logic_check::states {run} {
+    variable inputs
+    set result [dict create]
+    foreach key {000 001 010 011 100 101 110 111} { dict set result $key 0.0 }
+    set times [dict get $run time]
+    set near [dict get $run near_inputs]
+    set count [llength $times]
+    for {set i 0} {$i < $count - 1} {incr i} {
+        if {[lindex $near $i]} continue
+        set key ""
+        foreach signal $inputs { append key [lindex [dict get $run level_$signal] $i] }
+        dict set result $key [expr {[dict get $result $key] + [lindex $times [expr {$i + 1}]] - [lindex $times $i]}]
+    }
+    return $result
 }
 
 # READY rising after each EN rise within wake_s and before EN next falls;
@@ -264,25 +368,30 @@ proc logic_check::dead_pre_held {run} {
 # ==============================================================================
 
 # Returns a dict: counts (check -> failures), failures, the live run's
-# wake_ns, recover_ns (worst) and release_lead_ns (shortest), and the ramp
-# run's ramp_ready_ns, each empty if none
+# wake_ns, recover_ns (worst) and release_lead_ns (shortest), the ramp run's
+# ramp_ready_ns, each empty if none, and states (key "EAB" -> ns over the
+# runs)
 proc logic_check::judge {folder} {
     set live [read_run [file join $folder logic_live.txt]]
     set dead [read_run [file join $folder logic_dead.txt]]
     set ramp [read_run [file join $folder logic_ramp.txt]]
+    set late [read_run [file join $folder logic_late.txt]]
 
     set live_rises [edge_times [edges $live en] 1]
     if {[llength $live_rises] < 2} { error "live run: EN rises [llength $live_rises] times, a wake and a pulse needed" }
     if {[llength [edge_times [edges $dead en] 1]] < 1} { error "dead run: EN never rises" }
+    if {[llength [edge_times [edges $late en] 1]] < 1} { error "late run: EN never rises" }
     if {[lindex [dict get $ramp vdd] 0] >= 0.5 * [lindex [dict get $ramp vdd] end]} {
         error "ramp run: the supply starts above half its end value"
     }
 
     set counts [dict create]
-    foreach name {ready_in_powerdown ready_below_limit release_order precharge} {
-        dict set counts live_$name [$name $live]
-        dict set counts dead_$name [$name $dead]
-        dict set counts ramp_$name [$name $ramp]
+    set runs [dict create live $live dead $dead ramp $ramp late $late]
+    foreach name {ready_in_powerdown ready_below_limit release_order ready_function precharge precharge_b
+            bias_enable bias_complement bias_release detector detector_b} {
+        dict for {label run} $runs {
+            dict set counts ${label}_$name [$name $run]
+        }
     }
     lassign [rise_delays $live [lrange $live_rises 0 0]] failures wake
     dict set counts wake $failures
@@ -294,14 +403,44 @@ proc logic_check::judge {folder} {
     lassign [ramp_ready $ramp] failures ramp_delay
     dict set counts ramp_ready $failures
 
+    # every combination of the inputs visited by some run
+    set states [dict create]
+    dict for {label run} $runs {
+        dict for {key seconds} [states $run] {
+            if {![dict exists $states $key]} { dict set states $key 0.0 }
+            dict set states $key [expr {[dict get $states $key] + $seconds}]
+        }
+    }
+    set unvisited 0
+    dict for {key seconds} $states {
+        if {$seconds <= 0} { incr unvisited }
+        dict set states $key [expr {$seconds * 1e9}]
+    }
+    dict set counts unvisited $unvisited
+
     set total 0
     dict for {name count} $counts { incr total $count }
-    set result [dict create counts $counts failures $total]
+    set result [dict create counts $counts failures $total states $states]
     foreach {name value} [list wake_ns $wake recover_ns $recover release_lead_ns $lead \
             ramp_ready_ns $ramp_delay] {
         dict set result $name [expr {$value eq "" ? "" : $value * 1e9}]
     }
     return $result
+}
+
+# Lines "name = value" of a result, failures last
+proc logic_check::report {result} {
+    set lines {}
+    dict for {name count} [dict get $result counts] { lappend lines "$name = $count" }
+    dict for {key ns} [dict get $result states] {
+        lassign [split $key ""] en ok bias
+        lappend lines [format "state_en%s_amp_ok%s_bias_ok%s_ns = %.3f" $en $ok $bias $ns]
+    }
+    foreach name {wake_ns recover_ns release_lead_ns ramp_ready_ns} {
+        if {[dict get $result $name] ne ""} { lappend lines [format "%s = %.3f" $name [dict get $result $name]] }
+    }
+    lappend lines "failures = [dict get $result failures]"
+    return [join $lines \n]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "logic_check.tcl"} {
@@ -318,9 +457,5 @@ if {[info exists argv0] && [file tail $argv0] eq "logic_check.tcl"} {
         puts stderr "logic_check: $result"
         exit 1
     }
-    dict for {name count} [dict get $result counts] { puts "$name = $count" }
-    foreach name {wake_ns recover_ns release_lead_ns ramp_ready_ns} {
-        if {[dict get $result $name] ne ""} { puts [format "%s = %.3f" $name [dict get $result $name]] }
-    }
-    puts "failures = [dict get $result failures]"
+    puts [logic_check::report $result]
 }

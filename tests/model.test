@@ -150,4 +150,23 @@ test parameters-known {fit of known points: centre, gain and means} -body {
         [expr {[model_bench::fit_rms $p $results] < 1e3}]
 } -result {1 1 1 1.14 1}
 
+# ---- model deck ----
+# The instance in the deck names one node for each port of model/vco.va, in
+# its order: VDD VSS VCTRL BIAS_EN OUTP OUTN AMP_OK BIAS_OK.
+test deck-ports {the model instance carries every port of the model, BIAS_OK last} -body {
+    set handle [open [file join $root model vco.va] r]
+    regexp {module\s+vco_model\s*\(([^)]*)\)} [read $handle] -> header
+    close $handle
+    set ports [regexp -all -inline {\w+} $header]
+    set folder [makeDirectory model_deck]
+    model_bench::model_deck [dict create header head.lib osdi vco.osdi] \
+        [dict create f_mid 2.43e9 depth 0.08 v_mid 0.58 width 0.35] 0.6 $folder
+    set handle [open [file join $folder run.sp] r]
+    regexp -line {^NVCO\s+(.*)$} [read $handle] -> line
+    close $handle
+    set nodes [lrange $line 0 end-1]
+    list [llength $ports] [expr {[llength $nodes] == [llength $ports]}] [lindex $ports end] [lindex $nodes end] \
+        [lindex $line end]
+} -result {8 1 BIAS_OK bias_ok vco_fit}
+
 cleanupTests
