@@ -175,6 +175,7 @@ given in the table below.
 | BIAS_EN | the wake logic's bias enable, read as a smooth level about VDD / 2 |
 | OUTP, OUTN | buffered output, OUTP - OUTN = amp cos(phase) about the common mode vcm |
 | AMP_OK | the detector's output, 0 to VDD |
+| BIAS_OK | the bias-settled flag, 0 to VDD: high once the bias state has settled, low at once while BIAS_EN is low |
 
 The model bench fits the model at each corner on that corner's own transistor runs: ten tune points at 0.1 V steps
 from 0.1 to 1.1 V with 0.6 V left out give the tuning curve, the amplitude and the start-up time constant. It then
@@ -204,8 +205,8 @@ table below.
 
 | check | tool | what it runs |
 |---|---|---|
-| reset test (logic_reset) | Icarus | EN low with AMP_OK unknown, then low: every output at six times must be 0 or 1 |
-| logic bench (logic_bench) | ngspice with the model through OSDI and the RTL through d_cosim (Icarus) | power-up, EN-low pulses of 0.5, 1, 2, 20 and 300 ns, a dead tank and a supply ramp; each check of the sequence of section 7 counted |
+| reset test (logic_reset) | Icarus | EN low with AMP_OK and BIAS_OK unknown, then low, in both orders: every output port at thirteen times must be 0 or 1 |
+| logic bench (logic_bench) | ngspice with the model through OSDI and the RTL through d_cosim (Icarus) | power-up, EN-low pulses of 0.5, 1, 2, 20 and 300 ns, a dead tank, a supply ramp and a run with BIAS_OK held low after AMP_OK rises; each check of the sequence of section 7 counted, every output checked against EN, AMP_OK and BIAS_OK away from their edges, and every combination of the three visited |
 | flow (logic_setup_slack, logic_hold_slack, logic_route) | OpenROAD | setup and hold slack at the slow and fast corners with the derate, and violations left by the router |
 
 In the run of section 4 the reset test read no unknown output and the logic bench no failed check: READY rose
