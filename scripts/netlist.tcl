@@ -5,7 +5,7 @@
 package provide netlist 1.0
 
 namespace eval netlist {
-    namespace export read_subckts parse_value
+    namespace export read_subckts read_included parse_value
 }
 
 # ---- logical lines ----
@@ -87,6 +87,27 @@ proc netlist::read_subckts {path} {
         }
     }
     return $result
+}
+
+# ---- subcircuits through .include ----
+# read_subckts over the file and every file it includes, relative paths from
+# the including file's folder; a subckt of the including file wins.
+proc netlist::read_included {path {seen {}}} {
+    set path [file normalize $path]
+    if {$path in $seen} { return [dict create] }
+    lappend seen $path
+    set own [read_subckts $path]
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set included [dict create]
+    foreach line [lines $text] {
+        if {![regexp -nocase {^\.include\s+(.+)$} $line -> target]} continue
+        set target [string trim $target "\"' "]
+        if {[file pathtype $target] ne "absolute"} { set target [file join [file dirname $path] $target] }
+        set included [dict merge $included [read_included $target $seen]]
+    }
+    return [dict merge $included $own]
 }
 
 # ---- SPICE numbers ----
