@@ -11,7 +11,10 @@
 # transconductance, alpha the measured Cn coupling to the NMOS gates. The loss
 # is G_neg + G_net, so an overstated gm raises the loss by the same amount and
 # lowers the ratio. The pair devices are found in the core's netlist by their
-# connections, so the same bench reads a schematic or an extracted core.
+# connections, so the same bench reads a schematic or an extracted core. The
+# IP's wake logic sets the precharge: AMP_OK low holds it closed, AMP_OK high
+# opens it once BIAS_OK is high; each point prints the logic's levels, and a
+# point whose levels are not its state fails.
 
 set gm_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $gm_root scripts netlist.tcl]
@@ -28,7 +31,8 @@ namespace eval gm {
         bench_ports {vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b} \
         wrapper     spice/vco_osc.spice \
         fixtures    spice/fixtures.spice \
-        neighbours  {vco_bias build/xschem/vco_bias.spice vco_buf build/xschem/vco_buf.spice}]
+        neighbours  {vco_bias build/xschem/vco_bias.spice vco_buf build/xschem/vco_buf.spice
+                     wake_ctrl build/flow/wake_ctrl.spice}]
 }
 
 proc gm::setting {key} {
@@ -102,15 +106,14 @@ proc gm::deck {context} {
         "VBENCH  vbench  0  \{vdd\}" \
         "xiref   iref    vbench  iref_src" \
         "" \
-        "* ---- enable and precharge from kit buffers ----" \
+        "* ---- enable from the bench driver, detector verdict from a bench source ----" \
         "VEN     en_in   0  \{vdd\}" \
-        "VENB    enb_in  0  0" \
-        "EPRE    pre_in  0  vbench 0 1" \
-        "EPREB   preb_in 0  vbench 0 0" \
-        "xdrv1   bias_en   en_in   vbench 0 sg13g2_buf_2" \
-        "xdrv2   bias_en_b enb_in  vbench 0 sg13g2_buf_2" \
-        "xdrv3   pre       pre_in  vbench 0 sg13g2_buf_2" \
-        "xdrv4   pre_b     preb_in vbench 0 sg13g2_buf_2" \
+        "xen     en_in   en  vbench 0 en_drv" \
+        "EAMP    amp_in  0  vbench 0 0" \
+        "xamp    amp_ok  amp_in  vbench 0 sg13g2_buf_2" \
+        "" \
+        "* ---- wake logic of the IP, on its supply ----" \
+        "xctl    vdd 0 en amp_ok bias_ok ready pre pre_b bias_en bias_en_b det_en det_en_b wake_ctrl" \
         "" \
         "* ---- control voltage through the loop filter ----" \
         "VCTL    vsrc    0  0.6" \
@@ -130,13 +133,13 @@ proc gm::deck {context} {
         "foreach control_v [setting control]" \
         "  alter VCTL dc = \$control_v" \
         "  foreach precharge 1 0" \
-        "    alter EPRE gain = \$precharge" \
         "    if \$precharge = 1" \
-        "      alter EPREB gain = 0" \
+        "      alter EAMP gain = 0" \
         "    else" \
-        "      alter EPREB gain = 1" \
+        "      alter EAMP gain = 1" \
         "    end" \
-        "    op"
+        "    op" \
+        "    set logic = \"pre_v=\$&v(pre) pre_b_v=\$&v(pre_b) bias_en_v=\$&v(bias_en) bias_en_b_v=\$&v(bias_en_b) bias_ok_v=\$&v(bias_ok)\""
     foreach type {n p} {
         foreach side {TANKP TANKN} {
             lappend lines "    let gm_${type}_[string tolower $side] = 0"
@@ -150,7 +153,7 @@ proc gm::deck {context} {
     lappend lines \
         "    let gmn_dev = (gm_n_tankp + gm_n_tankn) / 2" \
         "    let gmp_dev = (gm_p_tankp + gm_p_tankn) / 2" \
-        "    echo \"op vctrl=\$control_v precharge=\$precharge gmn_p=\$&gm_n_tankp gmn_n=\$&gm_n_tankn gmp_p=\$&gm_p_tankp gmp_n=\$&gm_p_tankn vcm=\$&v(tankp) vtail=\$&v([dict get $context tail_net])\"" \
+        "    echo \"op vctrl=\$control_v precharge=\$precharge gmn_p=\$&gm_n_tankp gmn_n=\$&gm_n_tankn gmp_p=\$&gm_p_tankp gmp_n=\$&gm_p_tankn vcm=\$&v(tankp) vtail=\$&v([dict get $context tail_net]) \$logic\"" \
         "    set gmn_dev = \$&gmn_dev" \
         "    set gmp_dev = \$&gmp_dev" \
         "    set v_tail = \$&v([dict get $context tail_net])" \
@@ -171,7 +174,7 @@ proc gm::deck {context} {
         "    let gloss_ms = g_loss * 1000" \
         "    let f_ghz = \$f_res / 1e9" \
         "    let gmn_eff = \$gmn_dev * alpha" \
-        "    echo \"point vctrl=\$control_v precharge=\$precharge f_res_ghz=\$&f_ghz alpha=\$&alpha gneg_ms=\$&gneg_ms gloss_ms=\$&gloss_ms gmn_eff=\$&gmn_eff gmp=\$gmp_dev v_tail=\$v_tail\"" \
+        "    echo \"point vctrl=\$control_v precharge=\$precharge f_res_ghz=\$&f_ghz alpha=\$&alpha gneg_ms=\$&gneg_ms gloss_ms=\$&gloss_ms gmn_eff=\$&gmn_eff gmp=\$gmp_dev v_tail=\$v_tail \$logic\"" \
         "    destroy all" \
         "  end" \
         "end" \
@@ -185,7 +188,26 @@ proc gm::deck {context} {
 # Figures
 # ==============================================================================
 
-proc gm::figures {log_text count} {
+# The wake logic's outputs at an operating point against the state that the
+# point stands for: AMP_OK low holds the precharge (PRE high), AMP_OK high with
+# BIAS_OK high releases it; BIAS_EN is high in both.
+proc gm::logic_check {point vdd} {
+    set precharge [dict get $point precharge]
+    set expected [dict create]
+    if {!$precharge} { dict set expected bias_ok_v 1 }
+    dict set expected pre_v $precharge
+    dict set expected pre_b_v [expr {!$precharge}]
+    dict set expected bias_en_v 1
+    dict set expected bias_en_b_v 0
+    dict for {key level} $expected {
+        if {![dict exists $point $key]} { error "no $key at: $point" }
+        if {([dict get $point $key] > $vdd / 2) != $level} {
+            error "wake logic not in the state of precharge=$precharge ($key [dict get $point $key] V) at: $point"
+        }
+    }
+}
+
+proc gm::figures {log_text count vdd} {
     set points {}
     foreach line [split $log_text \n] {
         if {![string match "point *" $line]} continue
@@ -197,6 +219,7 @@ proc gm::figures {log_text count} {
             }
             dict set point $key $value
         }
+        logic_check $point $vdd
         lappend points $point
     }
     if {[llength $points] != $count} {
@@ -223,10 +246,10 @@ proc gm::figures {log_text count} {
 
 proc gm::main {} {
     global env
-    foreach key {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    foreach key {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists env($key)]} { error "$key is not set" }
     }
-    set subckts [netlist::read_subckts $env(SIGNOFF_NETLIST)]
+    set subckts [netlist::read_included $env(SIGNOFF_NETLIST)]
     if {![dict exists $subckts vco_core]} { error "vco_core is missing in $env(SIGNOFF_NETLIST)" }
     set core [dict get $subckts vco_core]
 
@@ -278,7 +301,7 @@ proc gm::main {} {
         if {[string match "point *" $line] || [string match "op *" $line]} { puts $line }
     }
     if {$status} { error "ngspice failed, see $folder/run.log" }
-    set figures [figures $text [expr {2 * [llength [setting control]]}]]
+    set figures [figures $text [expr {2 * [llength [setting control]]}] $env(SIGNOFF_VDD)]
     foreach {name value} $figures {
         puts [format "%s = %.6g" $name $value]
     }

@@ -1,9 +1,10 @@
 # ------------------------------------------------------------------------------
 # model.tcl: Verilog-A model fitted and judged against the transistors
 # ------------------------------------------------------------------------------
-# The transistor points run on the tune rig (PRE released at 40 ns) and are
-# read from 44 to 52 ns as the tune bench reads them. The model is fitted on
-# every point but the judged one, 0.6 V, and simulated there through OSDI.
+# The transistor points run on the tune rig (the wake logic releases PRE at
+# 40 ns) and are read from 44 to 52 ns as the tune bench reads them. The model
+# is fitted on every point but the judged one, 0.6 V, and simulated there
+# through OSDI.
 
 set model_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $model_root scripts measure.tcl]
@@ -69,15 +70,16 @@ proc model_bench::transistor_deck {context vctrl folder} {
         "" \
         ".control" \
         "set num_threads=1" \
-        "save v(tankp) v(tankn) v(outp) v(outn)" \
+        "save v(tankp) v(tankn) v(outp) v(outn) v(pre) v(pre_b)" \
         "alter VCTL dc = $vctrl" \
         [format "tran %.3e %.6e 0 %.3e" [setting step] [setting stop] [setting step]] \
         "let vd = v(tankp) - v(tankn)" \
         "let vo = v(outp) - v(outn)" \
         "let vc = (v(outp) + v(outn)) / 2" \
+        "let pre_d = v(pre_b) - v(pre)" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata [file join $folder out.txt] vd vo vc" \
+        "wrdata [file join $folder out.txt] vd vo vc pre_d" \
         "quit" \
         ".endc" \
         ".end"] \n]\n
@@ -194,7 +196,8 @@ proc model_bench::log_clean {path} {
 # ==============================================================================
 
 # Frequency, buffered amplitude and common mode in the reading window, and the
-# start-up time constant from the tank's envelope before PRE falls.
+# start-up time constant from the tank's envelope before PRE falls. The wake
+# logic must release PRE once, after the growth and before the reading.
 proc model_bench::transistor_result {folder} {
     set table [measure::read_table [file join $folder out.txt]]
     set time [measure::column $table time]
@@ -202,6 +205,10 @@ proc model_bench::transistor_result {folder} {
     set vo [measure::column $table vo]
     set from [setting from]
     set to [setting to]
+    set released [measure::crossings $time [measure::column $table pre_d]]
+    if {[llength $released] != 1 || [lindex $released 0] < [setting growth_to] || [lindex $released 0] > $from} {
+        error "$folder: PRE not released once through the wake logic between [setting growth_to] and $from s (PRE_B over PRE at: $released)"
+    }
     set edges [measure::crossings $time $vd $from $to]
     if {[llength $edges] < 10} { error "$folder: only [llength $edges] rising crossings from $from to $to s" }
     set f [measure::frequency $time $vd $from $to]

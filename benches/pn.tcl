@@ -34,6 +34,7 @@ namespace eval pn {
         settle_cycles    10 \
         measure_cycles   4 \
         step_charge      {rb 100e-15 rg 20e-15 tail 100e-15 vctrl 1000e-15} \
+        running_state    {pre 0 pre_b 1 bias_en 1 bias_en_b 0 bias_ok 1} \
         fixtures         spice/fixtures.spice \
         wrapper          spice/vco_osc.spice \
         ngspice          ngspice]
@@ -86,7 +87,7 @@ proc pn::flatten {subckts wrapper} {
 # rest are reached through the instance as xcore.NODE.
 proc pn::core_net {core node} {
     set ports [dict get $core ports]
-    set bench {vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b}
+    set bench {vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b bias_ok}
     set index [lsearch -exact -nocase $ports $node]
     if {$index >= 0} { return [lindex $bench $index] }
     return "xcore.[string tolower $node]"
@@ -192,9 +193,9 @@ proc pn::pwl_source {name net centers charge} {
 }
 
 # Bench circuit: core, buffer, tank inductor, divider load, loop filter and
-# reference, EN and PRE from kit cells on VBENCH. injections: list of
-# {name net centers charge}; every run has the same sources, so runs are
-# alike up to their first pulse.
+# reference, the IP's wake logic driving PRE, PRE_B, BIAS_EN and BIAS_EN_B
+# from EN and a bench AMP_OK. injections: list of {name net centers charge};
+# every run has the same sources, so runs are alike up to their first pulse.
 proc pn::bench_circuit {context vctrl injections} {
     set header [dict get $context header]
     set netlist [dict get $context netlist]
@@ -214,13 +215,14 @@ proc pn::bench_circuit {context vctrl injections} {
         "VCTL     vsrc     0  $vctrl" \
         "xlf      vctrl    vsrc    loop_filter" \
         "" \
-        "* ---- EN high from the start, PRE released at [expr {$t_pre * 1e9}] ns ----" \
+        "* ---- EN high from the start; AMP_OK, for the detector, rises at [expr {$t_pre * 1e9}] ns ----" \
         "VEN      en_in    0  \{vdd\}" \
-        [format "VPRE     pre_in   0  pwl(0 \{vdd\} %.6e \{vdd\} %.6e 0)" $t_pre [expr {$t_pre + 50e-12}]] \
-        "xdrv1    bias_en   en_in   vbench 0 sg13g2_buf_2" \
-        "xdrv2    bias_en_b bias_en vbench 0 sg13g2_inv_1" \
-        "xdrv3    pre       pre_in  vbench 0 sg13g2_buf_2" \
-        "xdrv4    pre_b     pre     vbench 0 sg13g2_inv_1" \
+        "xen      en_in    en  vbench 0 en_drv" \
+        [format "VAMP     amp_in   0  pwl(0 0 %.6e 0 %.6e \{vdd\})" $t_pre [expr {$t_pre + 50e-12}]] \
+        "xamp     amp_ok   amp_in  vbench 0 sg13g2_buf_2" \
+        "" \
+        "* ---- wake logic of the IP: PRE falls as AMP_OK rises, once BIAS_OK is high ----" \
+        "xctl     vdd 0 en amp_ok bias_ok ready pre pre_b bias_en bias_en_b det_en det_en_b wake_ctrl" \
         "" \
         "* ---- core, buffer, tank inductor, divider ----" \
         "xcore    vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b bias_ok vco_osc" \
@@ -336,12 +338,13 @@ proc pn::tune_point {context vctrl label} {
         ".control" \
         "set num_threads=1" \
         "source $circuit" \
-        "save v(tankp) v(tankn)" \
+        "save v(tankp) v(tankn) v(pre) v(pre_b)" \
         [format "tran %.3e %.6e 0 %.3e" [setting step] [setting t_settled] [setting max_step]] \
         "let vd = v(tankp) - v(tankn)" \
+        "let pre_d = v(pre_b) - v(pre)" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata [file join $folder tune.txt] vd" \
+        "wrdata [file join $folder tune.txt] vd pre_d" \
         "quit" \
         ".endc" \
         ".end"] \n]\n
@@ -354,6 +357,11 @@ proc pn::tune_result {folder} {
     set vd [measure::column $table vd]
     set to [lindex $time end]
     set from [expr {$to - [setting window]}]
+    # the wake logic releases PRE once, after AMP_OK rises and before the reading
+    set released [measure::crossings $time [measure::column $table pre_d]]
+    if {[llength $released] != 1 || [lindex $released 0] < [setting t_precharge] || [lindex $released 0] > $from} {
+        error "$folder: PRE not released once through the wake logic between [setting t_precharge] and $from s (PRE_B over PRE at: $released)"
+    }
     set f [measure::frequency $time $vd $from $to]
     set amplitude [measure::amplitude $time $vd $from $to]
     return [dict create f $f amplitude $amplitude folder $folder]
@@ -644,7 +652,9 @@ proc pn::rppd_ratio {folder temperature} {
 }
 
 # Slow nodes: the core, buffer and divider at their mean bias with the tank
-# pins held, PRE low. Output: the mean voltage of each slow-node group. With
+# pins held, PRE low through the wake logic (EN and AMP_OK high), whose levels
+# are printed after the noise rows. Output: the mean voltage of each slow-node
+# group. With
 # noisy_filter the loop filter is a noisy copy of the fixture and the output
 # is VCTRL alone.
 proc pn::slow_deck {context means groups folder noisy_filter} {
@@ -667,11 +677,10 @@ proc pn::slow_deck {context means groups folder noisy_filter} {
         "VCTL     vsrc     0  [dict get $context vctrl]" \
         "xlf      vctrl    vsrc    $filter" \
         "VEN      en_in    0  \{vdd\}" \
-        "VPRE     pre_in   0  0" \
-        "xdrv1    bias_en   en_in   vbench 0 sg13g2_buf_2" \
-        "xdrv2    bias_en_b bias_en vbench 0 sg13g2_inv_1" \
-        "xdrv3    pre       pre_in  vbench 0 sg13g2_buf_2" \
-        "xdrv4    pre_b     pre     vbench 0 sg13g2_inv_1" \
+        "xen      en_in    en  vbench 0 en_drv" \
+        "VAMP     amp_in   0  \{vdd\}" \
+        "xamp     amp_ok   amp_in  vbench 0 sg13g2_buf_2" \
+        "xctl     vdd 0 en amp_ok bias_ok ready pre pre_b bias_en bias_en_b det_en det_en_b wake_ctrl" \
         "xcore    vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b bias_ok vco_osc" \
         "xbuf     vdd 0 tankp tankn outp outn nbias bias_en bias_en_b vco_buf" \
         "xdiv     outp outn vbench 0 div_load" \
@@ -689,9 +698,46 @@ proc pn::slow_deck {context means groups folder noisy_filter} {
     foreach output $outputs {
         lappend lines [noise_command $output VDD $context]
     }
-    set lines [concat $lines [noise_echo [llength $outputs] 1] [list "quit" ".endc" ".end"]]
+    # the wake logic's outputs at this operating point, after the noise rows
+    set levels [join [lmap net [dict keys [setting running_state]] {format "%s=\$&v(%s)" $net $net}]]
+    set lines [concat $lines [noise_echo [llength $outputs] 1] \
+        [list "op" "echo \"logic_levels $levels\"" "quit" ".endc" ".end"]]
     write_file [file join $folder run.sp] [join $lines \n]\n
     return [list $folder run.sp]
+}
+
+# ==============================================================================
+# Wake logic state
+# ==============================================================================
+
+# Levels of the wake logic's outputs printed by a slow deck (logic_levels line)
+proc pn::logic_levels {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^logic_levels (.*)$} $text -> fields]} { error "$path: no logic_levels line" }
+    set levels [dict create]
+    foreach field [regexp -all -inline {\S+} $fields] {
+        lassign [split $field =] net value
+        if {![string is double -strict $value]} { error "$path: bad level '$field'" }
+        dict set levels $net $value
+    }
+    return $levels
+}
+
+proc pn::logic_text {levels} {
+    return [join [lmap {net value} $levels {format "%s %.4f V" [string toupper $net] $value}] ", "]
+}
+
+# The running state set by the logic with EN and AMP_OK high: PRE low, PRE_B
+# high, BIAS_EN high, BIAS_EN_B low, which needs BIAS_OK high.
+proc pn::check_running {levels vdd where} {
+    dict for {net level} [setting running_state] {
+        if {![dict exists $levels $net]} { error "no level of [string toupper $net] in $where" }
+        if {([dict get $levels $net] > $vdd / 2) != $level} {
+            error "the wake logic is not in the running state in $where: [logic_text $levels]"
+        }
+    }
 }
 
 # A noisy copy of the loop filter fixture: same elements, noisy=0 dropped.
@@ -757,8 +803,8 @@ proc pn::main {} {
     note "phase noise at 1 MHz: an ESTIMATE from measured ISF and .noise of each device, not a periodic noise analysis"
 
     # ---- roles from the netlist ----
-    set subckts [netlist::read_subckts $env(SIGNOFF_NETLIST)]
-    foreach cell {vco_core vco_bias vco_buf} {
+    set subckts [netlist::read_included $env(SIGNOFF_NETLIST)]
+    foreach cell {vco_core vco_bias vco_buf wake_ctrl} {
         if {![dict exists $subckts $cell] || [llength [dict get $subckts $cell elements]] == 0} {
             error "$cell is missing or empty in $env(SIGNOFF_NETLIST)"
         }
@@ -816,7 +862,9 @@ proc pn::main {} {
     set t_s [setting t_settled]
     set t_reference [expr {$t_s + (3 + $phases * $spacing + $spacing) / $f_tuned}]
     set blank [blank_injections $context]
-    run_all [list [full_run $context reference $blank [saved_nets $context] $t_reference]]
+    set saved [saved_nets $context]
+    foreach net [dict keys [setting running_state]] { if {$net ni $saved} { lappend saved $net } }
+    run_all [list [full_run $context reference $blank $saved $t_reference]]
     set reference [read_run [file join $dir reference]]
     set time [measure::column $reference time]
     set vd [measure::column $reference vd]
@@ -847,6 +895,14 @@ proc pn::main {} {
         if {$net eq "0"} continue
         dict set means $net [measure::window_mean $time [measure::column $reference v($net)] [lindex $edges 0] [lindex $edges end]]
     }
+
+    # the wake logic's outputs, means over the same cycles: the running state
+    set logic [dict create]
+    foreach net [dict keys [setting running_state]] {
+        dict set logic $net [measure::window_mean $time [measure::column $reference v($net)] [lindex $edges 0] [lindex $edges end]]
+    }
+    check_running $logic $env(SIGNOFF_VDD) "the reference run"
+    note "wake logic in the reference run: [logic_text $logic]; the buffer deck holds BIAS_EN and BIAS_EN_B at these means"
 
     # ---- 3. charge impulses at every phase, one run a node, and slow-node steps ----
     set runs {}
@@ -948,6 +1004,11 @@ proc pn::main {} {
     lappend runs [slow_deck $context $means $inside [file join $dir slow] 0]
     lappend runs [slow_deck $context $means {vctrl vctrl} [file join $dir filter] 1]
     run_all $runs
+    foreach folder {slow filter} {
+        set logic [logic_levels [file join $dir $folder run.log]]
+        check_running $logic $env(SIGNOFF_VDD) "the $folder deck's operating point"
+        note "wake logic in the $folder deck's operating point: [logic_text $logic]"
+    }
 
     # ---- 5. combine ----
     set offset [setting offset]

@@ -3,8 +3,9 @@ push: supply pushing at 2.44 GHz
 * push.sp: frequency change with the core supply, VDD +- 30 mV
 * ------------------------------------------------------------------------------
 * Two transients at VCTRL 0.6 V (2.44 GHz at typical), the supply 30 mV above and below its corner
-* value; the bench fixtures stay on VBENCH. Both read after PRE falls, as in
-* the tune bench, so the numerical dispersion of the step cancels.
+* value; the bench fixtures stay on VBENCH, the IP's wake logic moves with the
+* core. Both read after the logic releases PRE, as in the tune bench, so the
+* numerical dispersion of the step cancels.
 
 .include $ROOT/spice/fixtures.spice
 .include $ROOT/spice/vco_osc.spice
@@ -15,15 +16,16 @@ EBASE   vbase   0  vbench 0 1
 VSTEP   vdd     vbase  0
 xiref   iref    vbench  iref_src
 
-* ---- enable and precharge from kit buffers ----
+* ---- enable from the bench driver, detector verdict from a kit buffer ----
+* AMP_OK rises at 40 ns, as in the tune rig, and the logic releases PRE.
 EEN     en_in   0  vbench 0 1
-EENB    enb_in  0  vbench 0 0
-VPRE    pre_ctl 0  pwl(0 1 40n 1 40.05n 0)
-EPRE    pre_in  0  vol = 'v(pre_ctl) * v(vbench)'
-xdrv1   bias_en   en_in   vbench 0 sg13g2_buf_2
-xdrv2   bias_en_b enb_in  vbench 0 sg13g2_buf_2
-xdrv3   pre       pre_in  vbench 0 sg13g2_buf_2
-xdrv4   pre_b     pre     vbench 0 sg13g2_inv_1
+xen     en_in   en  vbench 0 en_drv
+VAMP    amp_ctl 0  pwl(0 0 40n 0 40.05n 1)
+EAMP    amp_in  0  vol = 'v(amp_ctl) * v(vbench)'
+xamp    amp_ok  amp_in  vbench 0 sg13g2_buf_2
+
+* ---- wake logic of the IP, on the stepped supply ----
+xctl    vdd 0 en amp_ok bias_ok ready pre pre_b bias_en bias_en_b det_en det_en_b wake_ctrl
 
 * ---- control voltage through the loop filter ----
 VCTL    vsrc    0  0.6
@@ -40,28 +42,38 @@ IKICK   tankn   tankp  pulse(0 50u 0.1n 20p 20p 0.18n 1)
 
 .control
 set num_threads=1
-save v(tankp) v(tankn)
+save v(tankp) v(tankn) v(pre) v(pre_b)
 set found = 0
 foreach supply_step 0.03 -0.03
   alter VSTEP dc = $supply_step
   tran 4p 52n 0 4p
   let vd = v(tankp) - v(tankn)
+  let pre_d = v(pre) - v(pre_b)
   let periods15 = 0
+  let t_pre = 0
   meas tran periods15 trig vd val=0 td=44n rise=1 targ vd val=0 td=44n rise=16
-  if periods15 > 0
-    let f_mhz = 15 / periods15 / 1e6
-    echo "point step=$supply_step f_mhz=$&f_mhz"
-    * kept as kHz above 2 GHz, since a variable holds six digits
-    let f_khz = (f_mhz - 2000) * 1000
-    if $supply_step = 0.03
-      set f_up = $&f_khz
-    else
-      set f_down = $&f_khz
-    end
-    let found_now = $found + 1
-    set found = $&found_now
+  * precharge released by the logic: PRE falls below PRE_B once, before the reading
+  meas tran t_pre when pre_d=0 fall=1
+  let pre_fall_ns = t_pre * 1e9
+  let pre_ok = (t_pre gt 40e-9) * (t_pre lt 44e-9)
+  if pre_ok = 0
+    echo "point step=$supply_step: PRE not released through the logic between 40 and 44 ns (pre_fall_ns=$&pre_fall_ns)"
   else
-    echo "point step=$supply_step: no oscillation measured"
+    if periods15 > 0
+      let f_mhz = 15 / periods15 / 1e6
+      echo "point step=$supply_step f_mhz=$&f_mhz pre_fall_ns=$&pre_fall_ns"
+      * kept as kHz above 2 GHz, since a variable holds six digits
+      let f_khz = (f_mhz - 2000) * 1000
+      if $supply_step = 0.03
+        set f_up = $&f_khz
+      else
+        set f_down = $&f_khz
+      end
+      let found_now = $found + 1
+      set found = $&found_now
+    else
+      echo "point step=$supply_step: no oscillation measured"
+    end
   end
   destroy all
 end
@@ -69,7 +81,7 @@ if $found = 2
   let mhz_per_v = abs($f_up - $f_down) / 1000 / 0.06
   echo "mhz_per_v = $&mhz_per_v"
 else
-  echo "push: only $found of 2 supplies oscillated, no figure"
+  echo "push: only $found of 2 supplies oscillated with PRE released, no figure"
 end
 .endc
 .end

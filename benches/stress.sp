@@ -3,10 +3,10 @@ stress: largest voltage across each core device
 * stress.sp: largest terminal voltages of the core devices
 * ------------------------------------------------------------------------------
 * The tune bench's stimulus at both ends of VCTRL, each its own transient.
-* PRE falls at 40 ns; every terminal pair is read over 52 to 60 ns, about 20
-* settled periods, and the larger of the two points is printed. Pairs that a
-* device group shares by symmetry (MP1 and MP2) are read on both sides. Not
-* part of the sign-off rows: make stress.
+* The wake logic releases PRE at 40 ns; every terminal pair is read over 52 to
+* 60 ns, about 20 settled periods, and the larger of the two points is printed.
+* Pairs that a device group shares by symmetry (MP1 and MP2) are read on both
+* sides. Not part of the sign-off rows: make stress.
 
 .include $ROOT/spice/fixtures.spice
 .include $ROOT/spice/vco_osc.spice
@@ -15,7 +15,7 @@ stress: largest voltage across each core device
 
 .control
 set num_threads=1
-save v(vdd) v(tankp) v(tankn) v(vctrl) v(iref) v(nbias) v(xcore.gn1) v(xcore.gn2) v(xcore.vg1) v(xcore.vg2) v(xcore.tg) v(xcore.xc.tail)
+save v(pre) v(pre_b) v(vdd) v(tankp) v(tankn) v(vctrl) v(iref) v(nbias) v(xcore.gn1) v(xcore.gn2) v(xcore.vg1) v(xcore.vg2) v(xcore.tg) v(xcore.xc.tail)
 
 * figure names, one a device group and terminal pair
 set names = ( pmos_pair_gate_source_v pmos_pair_gate_drain_v pmos_pair_drain_source_v pmos_pair_gate_bulk_v nmos_pair_gate_source_v nmos_pair_gate_drain_v nmos_pair_drain_source_v nmos_pair_gate_bulk_v varactor_gate_well_v tail_gate_source_v tail_gate_drain_v tail_drain_source_v tail_gate_bulk_v reference_gate_source_v reference_gate_drain_v reference_drain_source_v reference_gate_bulk_v )
@@ -28,6 +28,15 @@ foreach control_v 0.1 1.1
   let vd = v(tankp) - v(tankn)
   let periods15 = 0
   meas tran periods15 trig vd val=0 td=52n rise=1 targ vd val=0 td=52n rise=16
+  * precharge released by the logic: PRE falls below PRE_B once, before the reading
+  let pre_d = v(pre) - v(pre_b)
+  let t_pre = 0
+  meas tran t_pre when pre_d=0 fall=1
+  let pre_ok = (t_pre gt 40e-9) * (t_pre lt 44e-9)
+  if pre_ok = 0
+    let periods15 = 0
+    echo "point vctrl=$control_v: PRE not released through the logic between 40 and 44 ns"
+  end
   if periods15 > 0
     * each terminal pair as a difference, both sides of a matched pair
     let vdd_n     = v(vdd)

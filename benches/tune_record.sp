@@ -13,16 +13,26 @@ tune_record: one tune point read early and late
 
 .control
 set num_threads=1
-save v(tankp) v(tankn)
+save v(tankp) v(tankn) v(pre) v(pre_b)
 tran 4p 400n 0 4p
 let vd = v(tankp) - v(tankn)
 meas tran early trig vd val=0 td=44n rise=1 targ vd val=0 td=44n rise=16
 meas tran late  trig vd val=0 td=380n rise=1 targ vd val=0 td=380n rise=16
-let f_early_ghz = 15 / early / 1e9
-let f_late_ghz = 15 / late / 1e9
-let settle_error_mhz = (f_early_ghz - f_late_ghz) * 1e3
-echo "f_early_ghz = $&f_early_ghz"
-echo "f_late_ghz = $&f_late_ghz"
-echo "settle_error_mhz = $&settle_error_mhz"
+* precharge released by the logic: PRE falls below PRE_B once, before the reading
+let pre_d = v(pre) - v(pre_b)
+let t_pre = 0
+meas tran t_pre when pre_d=0 fall=1
+let pre_fall_ns = t_pre * 1e9
+let pre_ok = (t_pre gt 40e-9) * (t_pre lt 44e-9)
+if pre_ok = 0
+  echo "tune_record: PRE not released through the logic between 40 and 44 ns (pre_fall_ns=$&pre_fall_ns), no figures"
+else
+  let f_early_ghz = 15 / early / 1e9
+  let f_late_ghz = 15 / late / 1e9
+  let settle_error_mhz = (f_early_ghz - f_late_ghz) * 1e3
+  echo "f_early_ghz = $&f_early_ghz"
+  echo "f_late_ghz = $&f_late_ghz"
+  echo "settle_error_mhz = $&settle_error_mhz"
+end
 .endc
 .end

@@ -1,24 +1,28 @@
 * ------------------------------------------------------------------------------
-* tune_rig.inc: core, buffer and divider for the tune benches
+* tune_rig.inc: core, buffer, divider and wake logic for the tune benches
 * ------------------------------------------------------------------------------
-* Shared by tune.sp and tune_record.sp. PRE is held high for the first 40 ns so
-* the bypassed bias nodes follow the growing swing, then released.
+* Shared by tune.sp, tune_record.sp, stress.sp, imb.sp and the model bench's
+* transistor points. The IP's wake logic drives PRE, PRE_B, BIAS_EN and
+* BIAS_EN_B. EN is high from the start; AMP_OK stands for the detector's
+* verdict: low while the oscillation builds, so PRE holds the bypassed bias
+* nodes on the growing swing, and high from 40 ns, so PRE falls then through
+* the logic once the core's own BIAS_OK is high.
 
 * ---- supplies and reference ----
 VDD     vdd     0  {vdd}
 VBENCH  vbench  0  {vdd}
 xiref   iref    vbench  iref_src
 
-* ---- enable and precharge from kit buffers ----
-* PRE falls at 40 ns with a 50 ps input edge; PRE_B follows through an inverter.
+* ---- enable from the bench driver, detector verdict from a kit buffer ----
+* AMP_OK rises at 40 ns with a 50 ps input edge.
 EEN     en_in   0  vbench 0 1
-EENB    enb_in  0  vbench 0 0
-VPRE    pre_ctl 0  pwl(0 1 40n 1 40.05n 0)
-EPRE    pre_in  0  vol = 'v(pre_ctl) * v(vbench)'
-xdrv1   bias_en   en_in   vbench 0 sg13g2_buf_2
-xdrv2   bias_en_b enb_in  vbench 0 sg13g2_buf_2
-xdrv3   pre       pre_in  vbench 0 sg13g2_buf_2
-xdrv4   pre_b     pre     vbench 0 sg13g2_inv_1
+xen     en_in   en  vbench 0 en_drv
+VAMP    amp_ctl 0  pwl(0 0 40n 0 40.05n 1)
+EAMP    amp_in  0  vol = 'v(amp_ctl) * v(vbench)'
+xamp    amp_ok  amp_in  vbench 0 sg13g2_buf_2
+
+* ---- wake logic of the IP, on its supply ----
+xctl    vdd 0 en amp_ok bias_ok ready pre pre_b bias_en bias_en_b det_en det_en_b wake_ctrl
 
 * ---- control voltage through the loop filter ----
 VCTL    vsrc    0  0.6

@@ -125,6 +125,21 @@ test result-short {a waveform without the reading window fails} -body {
     model_bench::model_result [file join $cases model_short]
 } -returnCodes error -match glob -result {*rising crossings*}
 
+test result-held {a transistor run whose PRE the logic never released fails} -setup {
+    set folder [makeDirectory model_held]
+    set rows [list "time vd vo vc pre_d"]
+    for {set k 0} {$k <= 520} {incr k} {
+        set t [expr {$k * 1e-10}]
+        set v [expr {sin(2 * acos(-1) * 2.44e9 * $t)}]
+        lappend rows [format "%.4e %.6f %.6f 0.65 -1.2" $t $v $v]
+    }
+    makeFile [join $rows \n] out.txt $folder
+} -body {
+    model_bench::transistor_result $folder
+} -cleanup {
+    removeDirectory model_held
+} -returnCodes error -match glob -result {*PRE not released*}
+
 test log-aborted {a log with a step failure is a failed run} -body {
     model_bench::log_clean [file join $cases model_log_aborted.txt]
 } -result 0

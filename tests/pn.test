@@ -22,6 +22,26 @@ test netlist-missing {a missing netlist fails} -body {
     netlist::read_subckts [file join $cases no_such.spice]
 } -returnCodes error -match glob -result *missing*
 
+test netlist-included {subckts behind .include are read, the including file's own win} -setup {
+    set folder [makeDirectory included]
+    makeFile ".subckt logic A Y\nX1 Y A inv\n.ends\n.subckt core A B\nR1 A B 1k\n.ends\n" logic.spice $folder
+    set top [makeFile ".include \"logic.spice\"\n.subckt core A B C\nR1 A B 2k\n.ends\n" top.spice $folder]
+} -body {
+    set subckts [netlist::read_included $top]
+    list [lsort [dict keys $subckts]] [dict get $subckts core ports]
+} -cleanup {
+    removeDirectory included
+} -result {{core logic} {A B C}}
+
+test netlist-include-loop {a file that includes itself is read once} -setup {
+    set folder [makeDirectory looped]
+    set top [makeFile ".include top.spice\n.subckt one A\nR1 A 0 1\n.ends\n" top.spice $folder]
+} -body {
+    dict keys [netlist::read_included $top]
+} -cleanup {
+    removeDirectory looped
+} -result one
+
 test netlist-continuation {a + line joins its element} -body {
     set core [dict get [netlist::read_subckts [file join $cases core_example.spice]] vco_core]
     set element [lsearch -inline -index 1 [lmap e [dict get $core elements] {list $e [dict get $e name]}] XMV1]
@@ -185,5 +205,62 @@ test fixture-noisy-filter {noisy copy of the loop filter drops noisy=0 only} -bo
          [expr {[llength [regexp -all -inline -line {^[RCL]\S*} $text]] == [llength [dict get $filter elements]]}] \
          [regexp {^\.subckt loop_filter_noisy} $text]
 } -result {0 1 1}
+
+# ---- wake logic state ----
+test logic-running {the running state passes: PRE low, PRE_B high, BIAS_EN high, BIAS_EN_B low, BIAS_OK high} -body {
+    pn::check_running {pre 0.001 pre_b 1.199 bias_en 1.2 bias_en_b 0.0 bias_ok 1.19} 1.2 here
+} -result {}
+
+test logic-bias-not-ok {PRE held high because BIAS_OK is low fails} -body {
+    pn::check_running {pre 1.2 pre_b 0.0 bias_en 1.2 bias_en_b 0.0 bias_ok 0.01} 1.2 here
+} -returnCodes error -match glob -result {*not in the running state in here*}
+
+test logic-inverted-slip {PRE right and PRE_B wrong fails} -body {
+    pn::check_running {pre 0.0 pre_b 0.0 bias_en 1.2 bias_en_b 0.0 bias_ok 1.2} 1.2 here
+} -returnCodes error -match glob -result {*PRE_B 0.0000 V*}
+
+test tune-held {a tuning run whose PRE the logic never released fails} -setup {
+    set folder [makeDirectory tune_held]
+    set rows [list "time vd pre_d"]
+    for {set k 0} {$k <= 400} {incr k} {
+        set t [expr {$k * 1e-10}]
+        lappend rows [format "%.4e %.6f -1.2" $t [expr {sin(2 * acos(-1) * 2.44e9 * $t)}]]
+    }
+    makeFile [join $rows \n] tune.txt $folder
+} -body {
+    pn::tune_result $folder
+} -cleanup {
+    removeDirectory tune_held
+} -returnCodes error -match glob -result {*PRE not released*}
+
+test tune-released {a tuning run whose PRE falls at 30.1 ns reads its frequency} -setup {
+    set folder [makeDirectory tune_released]
+    set rows [list "time vd pre_d"]
+    for {set k 0} {$k <= 4000} {incr k} {
+        set t [expr {$k * 1e-11}]
+        lappend rows [format "%.4e %.6f %.3f" $t [expr {sin(2 * acos(-1) * 2.44e9 * $t)}] [expr {$t < 30.1e-9 ? -1.2 : 1.2}]]
+    }
+    makeFile [join $rows \n] tune.txt $folder
+} -body {
+    expr {abs([dict get [pn::tune_result $folder] f] / 2.44e9 - 1) < 1e-3}
+} -cleanup {
+    removeDirectory tune_released
+} -result 1
+
+test logic-levels-line {levels read from a slow deck's log} -setup {
+    set log [makeFile "noise_row 0 1e-9 1e-9\nlogic_levels pre=1.5e-05 pre_b=1.2 bias_en=1.2 bias_en_b=2e-06 bias_ok=1.19999\n" logic.log]
+} -body {
+    dict get [pn::logic_levels $log] bias_ok
+} -cleanup {
+    removeFile logic.log
+} -result 1.19999
+
+test logic-levels-missing {a log without the levels line fails} -setup {
+    set log [makeFile "noise_row 0 1e-9 1e-9\n" logic.log]
+} -body {
+    pn::logic_levels $log
+} -cleanup {
+    removeFile logic.log
+} -returnCodes error -match glob -result {*no logic_levels line*}
 
 cleanupTests
