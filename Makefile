@@ -18,7 +18,7 @@ FLOW_NETLIST := $(BUILD)/flow/wake_ctrl.spice
 REGEN     := $(BLOCKS:%=$(BUILD)/schgen/%.sch)
 
 .PHONY: all netlists schematics check-schematics layout merged rules layout-png tcltest test results \
-        tune-record stress long-wake crossings cputime plots gnuplot clean model kvco-record flow
+        tune-record stress long-wake bias-record crossings cputime plots gnuplot clean model kvco-record flow
 
 # ---- whole circuit at typical ----
 all: netlists merged model
@@ -79,6 +79,12 @@ rules: layout
 # Picture of the layout for the docs (committed)
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) doc/vco_core_layout.png
+
+# The slow bias nodes' DC step at release, precharged against running
+bias-record: netlists merged
+	@for c in typ slow fast; do for t in -20 85; do \
+	  signoff sim $(CONFIG) bias_dc --corner $$c --at temp=$$t --samples 0 --out $(BUILD)/bias-record/$$c$$t | grep '^bias_dc' || exit 1; \
+	done; done
 
 # ---- Verilog-A model ----
 MODEL_OSDI := $(BUILD)/model/vco.osdi
@@ -142,6 +148,8 @@ results:
 SPEC_RUNS  := $(BUILD)/signoff/maize_tank/spec
 RUN        ?= the last sign-off run
 RECORD_RUN ?= the last make kvco-record
+LONG_WAKE_RUN ?= the last make long-wake
+LONG_WAKE_LOG ?= $(BUILD)/long-wake/typ/spec/long_wake/typ/run.log
 KVCO_CSV   ?= $(BUILD)/kvco-record/kvco.csv
 
 plots: gnuplot
@@ -153,6 +161,9 @@ plots: gnuplot
 	tclsh scripts/plot_data.tcl wake $(BUILD)/plots/wake.dat $(SPEC_RUNS)/wake/typ/wake_wave.txt
 	gnuplot -e "data='$(BUILD)/plots/wake.dat'; out='doc/wake.png'; run='wake bench, typ, core extracted, $(RUN)'" \
 	  scripts/plots/wake.gp
+	tclsh scripts/plot_data.tcl longwake $(BUILD)/plots/longwake.dat $(LONG_WAKE_LOG)
+	gnuplot -e "data='$(BUILD)/plots/longwake.dat'; out='doc/long_wake.png'; run='long-wake record, typ, core extracted, $(LONG_WAKE_RUN)'" \
+	  scripts/plots/longwake.gp
 	tclsh scripts/plot_data.tcl tune $(BUILD)/plots/tune $(KVCO_CSV)
 	gnuplot -e "prefix='$(BUILD)/plots/tune'; out='doc/tuning.png'; run='core extracted, $(RECORD_RUN)'" \
 	  scripts/plots/tuning.gp
@@ -169,9 +180,12 @@ tune-record: netlists merged
 stress: netlists merged
 	@for c in typ slow fast; do signoff sim $(CONFIG) stress --corner $$c || exit 1; done
 
-# Frequency from READY to 5 us after enable; about 1.5 CPU hours a corner
+# Frequency and slow bias nodes from READY to 2.5 us after enable, against
+# a settled reference; about an hour of CPU a corner, the corners side by side
 long-wake: netlists merged
-	@for c in typ slow fast; do signoff sim $(CONFIG) long_wake --corner $$c || exit 1; done
+	@for c in typ slow fast; do \
+	  signoff sim $(CONFIG) long_wake --corner $$c --samples 0 --out $(BUILD)/long-wake/$$c > $(BUILD)/long-wake-$$c.log 2>&1 & \
+	done; wait; for c in typ slow fast; do tail -n 3 $(BUILD)/long-wake-$$c.log; done
 
 # Tuning gain from 0.1 to 1.1 V at each corner and temperature end, the
 # transistors with the model fitted on the same run beside them; 700 to 1100 CPU s

@@ -12,7 +12,7 @@
 module vco_model(VDD, VSS, VCTRL, BIAS_EN, OUTP, OUTN, AMP_OK, BIAS_OK);
     inout VDD, VSS, VCTRL, BIAS_EN, OUTP, OUTN, AMP_OK, BIAS_OK;
     electrical VDD, VSS, VCTRL, BIAS_EN, OUTP, OUTN, AMP_OK, BIAS_OK;
-    electrical phase, amp, det, bias;
+    electrical phase, amp, det, bias, flag;
 
     // ---- tuning curve: tank with a tanh-shaped varactor; model bench, typ ----
     // f = f_mid / sqrt(1 + depth tanh((VCTRL - v_mid) / width))
@@ -38,7 +38,8 @@ module vco_model(VDD, VSS, VCTRL, BIAS_EN, OUTP, OUTN, AMP_OK, BIAS_OK);
     parameter real dead      = 0 from [0:1];            // 1: tank cannot start
 
     // ---- bias settling after EN; wake bench, typ ----
-    parameter real t_settle  = 205e-9 from [0:inf);     // s, EN to the start of growth; 0: none
+    parameter real t_settle  = 90e-9 from [0:inf);      // s, EN to the start of growth; 0: none
+    parameter real t_flag    = 340e-9 from [0:inf);     // s, EN to BIAS_OK, the flag's hold-off; 0: none
     parameter real t_hold    = 10e-9 from (0:inf);      // s, bias kept through an EN-low gap; estimate
 
     // ---- amplitude detector; det bench, typ, mean of -20 and 85 C ----
@@ -53,7 +54,7 @@ module vco_model(VDD, VSS, VCTRL, BIAS_EN, OUTP, OUTN, AMP_OK, BIAS_OK);
     parameter real t_scale   = 1e-9 from (0:inf);       // F, state node capacitance
     parameter real r_hold    = 1 from (0:inf);          // ohm, phase to zero at the operating point
 
-    real c_share, f, en, settled, rate, grow, d_level, threshold, target, swing;
+    real c_share, f, en, settled, rate, flagged, rate_flag, grow, d_level, threshold, target, swing;
 
     analog begin
         // tank frequency; pushing about the fitted supply
@@ -74,6 +75,14 @@ module vco_model(VDD, VSS, VCTRL, BIAS_EN, OUTP, OUTN, AMP_OK, BIAS_OK);
         I(bias) <+ -t_scale * (en - V(bias)) * rate;
         settled = (t_settle > 0) ? 0.5 * (1 + tanh((V(bias) - 0.5) / en_width)) : en;
         grow    = en * settled * (1 - dead);
+
+        // bias flag: the hold-off after EN that BIAS_OK waits for, kept and
+        // lost with the bias
+        rate_flag = 0.5 * (1 + tanh((en - V(flag)) / en_width)) * `M_LN2 / max(t_flag, 1e-12)
+                  + 0.5 * (1 - tanh((en - V(flag)) / en_width)) / t_hold;
+        I(flag) <+ t_scale * ddt(V(flag));
+        I(flag) <+ -t_scale * (en - V(flag)) * rate_flag;
+        flagged = (t_flag > 0) ? 0.5 * (1 + tanh((V(flag) - 0.5) / en_width)) : en;
 
         // phase: d(phase)/dt = 2 pi f
         // The operating point has no time, so phase is held at zero there
@@ -100,13 +109,13 @@ module vco_model(VDD, VSS, VCTRL, BIAS_EN, OUTP, OUTN, AMP_OK, BIAS_OK);
         I(det) <+ -t_scale * (target - V(det)) / det_lag;
 
         // outputs through their resistance
-        // BIAS_OK: high once the bias state has settled, as the growth starts;
-        // low at once with BIAS_EN, as the bias block's nor2 holds it
+        // BIAS_OK: high once the bias has settled and the flag's hold-off is
+        // over; low at once with BIAS_EN, as the bias block's and3 holds it
         swing = 0.5 * max(V(amp), 0) * cos(V(phase));
         I(OUTP, VSS)    <+ (V(OUTP, VSS) - (vcm + swing)) / rout;
         I(OUTN, VSS)    <+ (V(OUTN, VSS) - (vcm - swing)) / rout;
         I(AMP_OK, VSS)  <+ (V(AMP_OK, VSS) - V(VDD, VSS) * d_level) / rout;
-        I(BIAS_OK, VSS) <+ (V(BIAS_OK, VSS) - V(VDD, VSS) * en * settled) / rout;
+        I(BIAS_OK, VSS) <+ (V(BIAS_OK, VSS) - V(VDD, VSS) * en * settled * flagged) / rout;
 
         $bound_step(1 / (steps * max(abs(f), 1e8)));
     end

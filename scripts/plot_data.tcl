@@ -6,11 +6,14 @@
 #   tclsh scripts/plot_data.tcl pn   OUT.dat LOG_TYP LOG_SLOW LOG_FAST
 #   tclsh scripts/plot_data.tcl wake OUT.dat WAVE.txt
 #   tclsh scripts/plot_data.tcl tune OUT_PREFIX RECORD.csv
+#   tclsh scripts/plot_data.tcl longwake OUT.dat LOG
 # pn: one line per phase-noise term, its level at 1 MHz at each corner, from
 # the pn bench's logs. wake: time in ns and the waveform, one point in every
 # STEP of 0.1 ns. tune: one file per corner and temperature end, VCTRL against
-# the transistors' and the model's frequency. Every value that a plot needs
-# must be found, or the script stops with an error.
+# the transistors' and the model's frequency. longwake: each window of the
+# long-wake bench's log, time after EN in us, its frequency less the settled
+# reference in MHz and the slow nodes against their sources in mV. Every value
+# that a plot needs must be found, or the script stops with an error.
 
 package require fileutil
 
@@ -120,6 +123,45 @@ proc tune_tables {prefix record} {
     return [dict keys $curves]
 }
 
+# ---- long-wake record ----
+# Lines "window from_us=T f_ghz=F NAME_mv=V ..." and "f_settled_ghz = F"
+set longwake_nodes {vbf_mv gn1_mv vg_mv cfn_mv tg_mv vctrl_mv}
+
+proc longwake_table {out log} {
+    set text [fileutil::cat $log]
+    set settled ""
+    set rows {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^f_settled_ghz = (\S+)$} $line -> value]} {
+            if {![is_number $value]} { error "$log: settled frequency is not a number: $value" }
+            set settled $value
+        }
+        if {![string match "window *" $line]} continue
+        set fields [dict create]
+        foreach pair [lrange $line 1 end] {
+            if {![regexp {^(\w+)=(\S+)$} $pair -> name value] || ![is_number $value]} {
+                error "$log: unparsed window field '$pair'"
+            }
+            dict set fields $name $value
+        }
+        set row {}
+        foreach name [concat from_us f_ghz $::longwake_nodes] {
+            if {![dict exists $fields $name]} { error "$log: window without $name" }
+            lappend row [dict get $fields $name]
+        }
+        lappend rows $row
+    }
+    if {$settled eq ""} { error "$log: no settled reference" }
+    if {[llength $rows] < 2} { error "$log: fewer than two windows" }
+    set lines [list "# from_us f_less_settled_mhz [join $::longwake_nodes { }] (settled [format %.5f $settled] GHz)"]
+    foreach row $rows {
+        set error_mhz [expr {([lindex $row 1] - $settled) * 1e3}]
+        lappend lines [join [concat [lindex $row 0] [format %.4f $error_mhz] [lrange $row 2 end]] " "]
+    }
+    fileutil::writeFile $out [join $lines \n]\n
+}
+
 # ---- main ----
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
@@ -137,7 +179,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 if {[llength $argv] != 3} { error "tune needs OUT_PREFIX and RECORD" }
                 puts [tune_tables $out [lindex $argv 2]]
             }
-            default { error "usage: plot_data.tcl pn|wake|tune OUT ..." }
+            longwake {
+                if {[llength $argv] != 3} { error "longwake needs OUT and LOG" }
+                longwake_table $out [lindex $argv 2]
+            }
+            default { error "usage: plot_data.tcl pn|wake|tune|longwake OUT ..." }
         }
     } message]} {
         puts stderr "plot_data: $message"

@@ -80,5 +80,20 @@ test tune-garbled {a line that is not a record fails} -body {
     lindex [run tune $work/tune3 [case garbled.txt]] 0
 } -result 1
 
+# ---- long-wake record ----
+test longwake-error {each window's frequency less the settled one, in MHz, with its nodes} -body {
+    lassign [run longwake $work/lw.dat [case plot_longwake.log]] code
+    set lines [lrange [split [string trim [fileutil::cat $work/lw.dat]] \n] 1 end]
+    list $code $lines
+} -result {0 {{0.3 0.3000 -0.28 -0.30 -0.55 -0.13 -0.13 1.5} {0.5 0.6000 -0.31 -0.31 -0.60 -0.13 -0.13 0.4}}}
+
+test longwake-no-reference {a log without the settled reference fails} -body {
+    lindex [run longwake $work/lw2.dat [case plot_longwake_nosettled.log]] 0
+} -result 1
+
+test longwake-garbled {a window whose frequency is not a number fails} -body {
+    lindex [run longwake $work/lw3.dat [case plot_longwake_garbled.log]] 0
+} -result 1
+
 file delete -force $work
 cleanupTests
