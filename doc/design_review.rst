@@ -113,7 +113,7 @@ Second review
      - With mismatch, READY can pulse high at wake with no oscillation while the threshold current and the
        comparator bias start from zero.
      - high
-     - AMP_OK held low by a release hold-off for 47 to 81 ns after the detector is enabled, longer than its
+     - AMP_OK held low by a release hold-off for 52 to 81 ns after the detector is enabled, longer than its
        bias settling at the slow corner; AMP_OK cleared at once when EN falls.
      - deadtank bench, nominal and over six fixed-seed mismatch samples at every corner
    * - C3
