@@ -1,7 +1,8 @@
 * ------------------------------------------------------------------------------
 * det.sp: ready threshold over an amplitude staircase
 * ------------------------------------------------------------------------------
-* Buffer, detector and wake logic with EN held high. The tank nodes are driven
+* Buffer, detector and wake logic with EN held high, biased from the IP's own
+* reference (the drawn core in power-down). The tank nodes are driven
 * by a 2.44 GHz differential sinusoid through 200 ohm a side (400 ohm across,
 * about the tank's parallel resistance) at the tank common mode. Its amplitude
 * climbs a geometric staircase, steps to full input, and comes back down.
@@ -9,15 +10,18 @@
 * Detector time constant: hold capacitor over follower transconductance in weak
 * inversion, 0.5 pF x 35 mV / 64 uA = 0.27 ns. Each step dwells 2.5 ns (over 9
 * time constants) and is judged over its last 0.8 ns. Steps are 3.5% apart, so
-* each trip is read to within one step above it.
+* each trip is read to within one step above it. The foot of the staircase lies
+* under 400 mV of buffered amplitude at every corner (384 mV at slow, -20 C, with
+* the buffer's designed 2.2 mA), so a trip under the limit reads under it.
 
 .include $ROOT/spice/fixtures.spice
+.include $ROOT/spice/vco_osc.spice
 
 * ---- staircase ----
 .param vcm    = {vdd-0.55}
-.param alo    = 0.2
+.param alo    = 0.1804
 .param ratio  = 1.035
-.param nstep  = 26
+.param nstep  = 29
 .param afull  = 0.7
 .param dwell  = 2.5n
 .param tstart = 3n
@@ -28,13 +32,16 @@
 * ---- supplies and bench parts ----
 VDD    vdd    0 {vdd}
 VBENCH vbench 0 {vdd}
-XIREF  nbias  vbench iref_src
-* copy of the core's reference diode, the source of NBIAS
-XMREF  nbias  nbias 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+XIREF  iref   vbench iref_src
+* NBIAS from the IP's own reference: MREF in the drawn core and RNB in its
+* bias. The core is held in power-down (tail gate at VSS, pair gates at VSS,
+* tank nodes at VDD), so only the reference conducts; NBIAS sees gates alone.
+VCTRL  vctrl  0 0.6
+XOSC   vdd 0 vdd vdd vctrl iref nbias 0 vdd 0 vdd core_ok vco_osc
 VENIN  enin   0 {vdd}
 XEN    enin   en vbench 0 en_drv
-* the bias flag held high from the same enable: this bench judges the
-* detector's threshold, and the core's bias is not in it
+* the wake logic's bias flag held high from the same enable: this bench judges
+* the detector's threshold, and the core's own flag (core_ok) stays low here
 XBOK   enin   bias_ok vbench 0 en_drv
 XLOAD  ready  vbench 0 ready_load
 
