@@ -42,8 +42,8 @@ module vco_model(VDD, VSS, VCTRL, BIAS_EN, OUTP, OUTN, AMP_OK);
     parameter real t_hold    = 10e-9 from (0:inf);      // s, bias kept through an EN-low gap; estimate
 
     // ---- amplitude detector; det bench, typ, mean of -20 and 85 C ----
-    parameter real th_rise   = 0.603 from (0:inf);      // V peak differential
-    parameter real th_fall   = 0.523 from (0:th_rise);  // V peak differential
+    parameter real th_rise   = 0.586 from (0:inf);      // V peak differential
+    parameter real th_fall   = 0.506 from (0:th_rise);  // V peak differential
     parameter real det_lag   = 0.5e-9 from (0:inf);     // s, 0.27 ns hold constant and comparator
     parameter real det_width = 5e-3 from (0:inf);       // V, soft edge of the trip
 

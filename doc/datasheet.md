@@ -145,7 +145,7 @@ in the table below.
 |---|---|---|
 | 1 | EN rises | BIAS_EN, DET_EN and PRE rise with it; the precharge bypasses charge every slow bias node |
 | 2 | oscillation | the tank current comes up through the tail's filter and the swing grows to its full value |
-| 3 | AMP_OK rises | the detector sees the buffered amplitude above its rising trip (0.56 to 0.64 V peak differential) |
+| 3 | AMP_OK rises | the detector sees the buffered amplitude above its rising trip (0.53 to 0.62 V peak differential) |
 | 4 | READY rises, PRE falls | one gate after AMP_OK; the bypasses open at the running bias |
 | 5 | EN falls | READY falls one gate later; BIAS_EN falls two kit delay cells later, so the amplitude is still full when READY falls |
 
