@@ -37,7 +37,7 @@ XIREF  iref   vbench iref_src
 * bias. The core is held in power-down (tail gate at VSS, pair gates at VSS,
 * tank nodes at VDD), so only the reference conducts; NBIAS sees gates alone.
 VCTRL  vctrl  0 0.6
-XOSC   vdd 0 vdd vdd vctrl iref nbias 0 vdd 0 vdd core_ok vco_osc
+XOSC   vdd 0 vdd vdd vctrl iref nbias 0 vdd 0 vdd core_ok 0 vco_osc
 VENIN  enin   0 {vdd}
 XEN    enin   en vbench 0 en_drv
 * the wake logic's bias flag held high from the same enable: this bench judges

@@ -120,7 +120,7 @@ proc gm::deck {context} {
         "xlf     vctrl   vsrc  loop_filter" \
         "" \
         "* ---- core with its bias, tank inductor, buffer and divider ----" \
-        "xcore   vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b bias_ok vco_osc" \
+        "xcore   vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b bias_ok amp_ok vco_osc" \
         "xtank   tankp tankn tank_l" \
         "xbuf    vdd 0 tankp tankn outp outn nbias bias_en bias_en_b vco_buf" \
         "xdiv    outp outn vbench 0 div_load" \

@@ -24,8 +24,8 @@ VENSRC ENSRC 0  pwl(0 0 50n 0 50.1n {vdd})
 * ---- start-up kick, reference run only ----
 IKICK  TANKN TANKP  pulse(0 0 0.1n 20p 20p 0.18n 1)
 
-* ---- detector's release node high at the start, as in power-down ----
-.ic v(xdut.xdet.rls)={vdd}
+* ---- hold-off nodes at the start, as the wake bench's ----
+.ic v(xdut.xdet.rls)={vdd} v(xdut.xcore.xb.tmr)={vdd-0.2}
 
 .control
 set num_threads=1
@@ -109,7 +109,7 @@ end
 * The first run's vectors stay in its plot, tran1.
 alter @VENSRC[pwl] = [ 0 $vsup_ref 1e-6 $vsup_ref ]
 alter @IKICK[pulse] = [ 0 50u 0.1n 20p 20p 0.18n 1 ]
-tran 20p 160n 0 20p
+tran 20p 300n 0 20p
 let vd = v(outp) - v(outn)
 let half = $vsup_ref / 2
 let t_ref_up = -1

@@ -225,7 +225,7 @@ proc pn::bench_circuit {context vctrl injections} {
         "xctl     vdd 0 en amp_ok bias_ok ready pre pre_b bias_en bias_en_b det_en det_en_b wake_ctrl" \
         "" \
         "* ---- core, buffer, tank inductor, divider ----" \
-        "xcore    vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b bias_ok vco_osc" \
+        "xcore    vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b bias_ok amp_ok vco_osc" \
         "xbuf     vdd 0 tankp tankn outp outn nbias bias_en bias_en_b vco_buf" \
         "xtank    tankp tankn tank_l" \
         "xdiv     outp outn vbench 0 div_load" \
@@ -681,7 +681,7 @@ proc pn::slow_deck {context means groups folder noisy_filter} {
         "VAMP     amp_in   0  \{vdd\}" \
         "xamp     amp_ok   amp_in  vbench 0 sg13g2_buf_2" \
         "xctl     vdd 0 en amp_ok bias_ok ready pre pre_b bias_en bias_en_b det_en det_en_b wake_ctrl" \
-        "xcore    vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b bias_ok vco_osc" \
+        "xcore    vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b bias_ok amp_ok vco_osc" \
         "xbuf     vdd 0 tankp tankn outp outn nbias bias_en bias_en_b vco_buf" \
         "xdiv     outp outn vbench 0 div_load" \
         [format "VTP      tankp    0  dc %.6f" [dict get $means tankp]] \

@@ -14,9 +14,9 @@ wake: whole circuit from power-down, enable up and down
 * A second run starts from the operating point with EN high, so every slow node
 * sits at its source, as the tune rig does, and kicks the tank; VCTRL's source
 * is set to the control voltage found at READY, so that the loop filter's own
-* recovery from the varactors' charge is not counted as the oscillator's. The
-* detector's release node starts high, so READY comes after the same hold-off
-* as in a wake, with the amplitude settled. Its frequency over the 20 periods
+* recovery from the varactors' charge is not counted as the oscillator's. Its
+* hold-off nodes start high, so the precharge stays closed, as in a wake, until
+* the amplitude and the gates have settled. Its frequency over the 20 periods
 * after READY is the settled reference of f_err_at_ready_mhz. Each slow bias
 * node at READY (the NMOS pair's gate bias VBF, the tail filter CFN and the
 * varactor gates) is read against its source's level in that run (VBN, NBIAS
@@ -37,10 +37,13 @@ VENSRC ENSRC 0  pwl(0 0 50n 0 50.1n {vdd} 560n {vdd} 560.1n 0)
 * ---- start-up kick, reference run only: 10 fC into the tank ----
 IKICK  TANKN TANKP  pulse(0 0 0.1n 20p 20p 0.18n 1)
 
-* ---- detector's release node high at the start ----
-* Where it sits in power-down anyway; in the reference run it makes the
-* detector hold READY off as in a wake.
-.ic v(xdut.xdet.rls)={vdd}
+* ---- hold-off nodes at the start ----
+* The detector's release node where it sits in power-down anyway; in the
+* reference run it holds AMP_OK off as in a wake. The bias flag's hold-off
+* node a fifth of the way down its ramp, so the reference run keeps the slow
+* precharge closed about 150 ns after AMP_OK, four of its time constants; in
+* the wake run it is back at VDD long before EN rises.
+.ic v(xdut.xdet.rls)={vdd} v(xdut.xcore.xb.tmr)={vdd-0.2}
 
 .control
 set num_threads=1
@@ -188,7 +191,7 @@ alter @IKICK[pulse] = [ 0 50u 0.1n 20p 20p 0.18n 1 ]
 if $f_ready > 0
   alter VTUNE dc = $vctrl_ready
 end
-tran 10p 160n 0 10p
+tran 10p 300n 0 10p
 let vd = v(outp) - v(outn)
 let half = $vsup_ref / 2
 let t_ref_up = -1

@@ -5,7 +5,7 @@
 .subckt maize_tank VDD VSS IREF VCTRL EN TANKP TANKN OUTP OUTN READY
 
 * core: pairs, varactors and tail mirror with their slow bias
-xcore VDD VSS TANKP TANKN VCTRL IREF NBIAS BIAS_EN BIAS_EN_B PRE PRE_B BIAS_OK vco_osc
+xcore VDD VSS TANKP TANKN VCTRL IREF NBIAS BIAS_EN BIAS_EN_B PRE PRE_B BIAS_OK AMP_OK vco_osc
 
 * output buffer into the divider
 xbuf  VDD VSS TANKP TANKN OUTP OUTN NBIAS BIAS_EN BIAS_EN_B vco_buf

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # vco_bias.tcl: slow bias of the core, filters and precharge switches
 # ------------------------------------------------------------------------------
-block vco_bias {VDD VSS IREF NBIAS TG GN1 GN2 VG1 VG2 BIAS_EN BIAS_EN_B PRE PRE_B BIAS_OK}
+block vco_bias {VDD VSS IREF NBIAS TG GN1 GN2 VG1 VG2 BIAS_EN BIAS_EN_B PRE PRE_B BIAS_OK AMP_OK}
 
 group "reference"
 dev RNB   rppd         {P IREF M NBIAS}                {w=1u l=3.4u body=VSS} "closes the reference diode; carries no DC current, isolates the reference from gate kicks"
@@ -13,12 +13,15 @@ dev RG2   rppd         {P VBF M GN2}                   {w=0.5u l=19.4u body=VSS}
 group "varactor gate bias"
 dev RB1   rppd         {P VB M VG1}                    {w=0.5u l=1923u body=VSS} "1 Mohm, so its FM noise stays below the budget; VB centres the smeared C-V knee near 0.6 V of VCTRL"
 dev RB2   rppd         {P VB M VG2}                    {w=0.5u l=1923u body=VSS} "matched to RB1"
-dev RSB1  rppd         {P VG1 M VSB1}                  {w=1u l=15.3u body=VSS} "4 kohm in series with SB1: 35 ns settling of 8.7 pF, so the gate is back at VB within 1 mV 200 ns after the tank's common-mode fall, inside the flag's hold-off; a 0.5 kohm path loaded the tank enough that opening it moved the frequency by 21 MHz and the common mode by 11 mV, which CC coupled back onto the gate"
-dev SB1   sg13_lv_nmos {D VSB1 G PRE S VB B VSS}       {w=12u l=0.13u ng=4}   "precharge bypass of RB1; 60 ohm, a sixtieth of RSB1"
-dev CSB1  cap_cmim     {c0 VSB1 c1 VSS}                {w=11.6u l=11.6u}      "200 fF: with RSB1 it keeps the gate's 0.45 V swing off the open switch, whose drain would otherwise dip below VSS and rectify current onto the gate (5 mV/us of drift at ff, 85 C); 0.25 uS of loss at the gate"
+dev RSF1  rppd         {P VG1 M VSF1}                  {w=1u l=1.87u body=VSS} "fast precharge, 0.5 kohm: with the follower about 10 ns settling of 8.7 pF, so the gate follows the tank's common-mode fall at wake; 1.4 mS at the gate while closed, so it opens once the amplitude is up and the slow path takes over"
+dev SF1   sg13_lv_nmos {D VSF1 G PREF S VB B VSS}      {w=12u l=0.13u ng=4}   "fast path switch, 60 ohm, a tenth of RSF1"
+dev RSF2  rppd         {P VG2 M VSF2}                  {w=1u l=1.87u body=VSS} "matched to RSF1"
+dev SF2   sg13_lv_nmos {D VSF2 G PREF S VB B VSS}      {w=12u l=0.13u ng=4}   "matched to SF1"
+dev RSB1  rppd         {P VG1 M VSB1}                  {w=1u l=15.3u body=VSS} "slow precharge, 4 kohm: 35 ns settling of 8.7 pF, so the gate is back at VB within 0.2 mV of the common-mode step that opening the fast path causes (9 mV) before the flag's hold-off ends; it loads the gate a ninth as much as the fast path, so its own opening moves the gate by about 1 mV"
+dev SB1   sg13_lv_nmos {D VSB1 G PRE S VB B VSS}       {w=2u l=0.13u ng=1}    "slow path switch, 0.4 kohm; narrow, so its drain adds little capacitance behind RSB1 and the open path hardly loads the gate"
 dev RSB2  rppd         {P VG2 M VSB2}                  {w=1u l=15.3u body=VSS} "matched to RSB1"
-dev SB2   sg13_lv_nmos {D VSB2 G PRE S VB B VSS}       {w=12u l=0.13u ng=4}   "matched to SB1"
-dev CSB2  cap_cmim     {c0 VSB2 c1 VSS}                {w=11.6u l=11.6u}      "matched to CSB1"
+dev SB2   sg13_lv_nmos {D VSB2 G PRE S VB B VSS}       {w=2u l=0.13u ng=1}    "matched to SB1"
+dev XPF   sg13g2_nor2_1 {A PRE_B B AMP_OK Y PREF VDD VDD VSS VSS} {}         "fast path while precharging and the amplitude is not yet up"
 dev MVB   sg13_lv_nmos {D VDH G NBIAS S VB B VSS}      {w=48u l=0.5u ng=8}    "follower at 1/6 of the reference density: VB = V(NBIAS) - Vgs, 0.16 V typical, 0.14 to 0.18 V over corners, 0.02 V/V of the supply; eight 6 um fingers at 80 uA, so its 2 mS settles the 17 pF of both varactor gates in 8 ns"
 dev MVS   sg13_lv_nmos {D VB G TG S VSS B VSS}         {w=8u l=1u ng=8}       "80 uA follower sink from the switched tail gate, off in power-down; MTAIL's length, so it tracks the tail's gate voltage"
 dev MVH   sg13_lv_pmos {D VDH G BIAS_EN_B S VDD B VDD} {w=2u l=0.13u ng=1}    "opens the follower's drain in power-down, so MVOFF draws no current; narrow for low leakage, about 50 mV across it at 80 uA"
