@@ -181,7 +181,69 @@ transient at typ.
      - The frequency drifts by about 13 MHz over microseconds after READY, following the varactor gate behind
        its 1 Mohm.
      - medium
-     - The varactor gate bias starts from VSS in power-down and is precharged through 0.5 kohm from a follower
-       at 80 uA, fast enough to follow the tank's common-mode fall, so the gates are released at their running
-       level.
-     - make long-wake, recorded in the varactor-gate drift note
+     - Replaced by R19: the drift was the NMOS pair's gate bias. The varactor gates are precharged in two steps
+       (0.5 kohm until the amplitude is up, then 4 kohm until the bias flag) and wait near their running level in
+       power-down.
+     - make long-wake (long-wake record), wake bench f_drift_est_mhz
+
+Review of the drawn core and of the plan for release 2
+======================================================
+
+The release with the drawn core was read against its netlists, its extraction and runs of the review's own; the
+plan for release 2 was then read with hand calculations and no simulation. The rows below are those of the settled
+wake; the coarse bank, the sign-off budget and the drawn blocks carry the others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - READY rises while the NMOS pair's gate bias VBF is 0.3 V short of VBN: only the replica's 30 uA charges its
+       7.1 pF, and the frequency then falls about 35 MHz over 10 us.
+     - high
+     - Replica at 300 uA (the PMOS mirror 10:1, so its reference stays at 30 uA); READY and the precharge wait for
+       a bias flag (BIAS_OK) that needs VBF within 12 to 17 mV of VBN and a hold-off of about 300 ns; RVF 150 kohm
+       with CVF 12.6 pF.
+     - wake bench at every corner and temperature end (row wake_drift, f_drift_est_mhz); make long-wake at typ,
+       slow and fast; settled-wake note
+   * - R20
+     - The wake bench reads its frequency inside the drift, and its f_err_at_ready_mhz compares two stale points;
+       the tune rig reads 33 MHz lower at the same corner and control voltage.
+     - medium
+     - The wake bench runs a second transient from the operating point with EN high at the control voltage found
+       at READY, holding its precharge as a wake does, and judges the frequency at READY against it.
+     - wake bench f_err_at_ready_mhz and f_settled_ghz, tune bench at typ; review table
+   * - R22
+     - The mirrors fed from NBIAS kept L = 0.5 um when MREF went to 1 um (buffer tail 2.85 mA for 2.2, MIT 92 uA for
+       60), and the det bench biased the detector from a copy of MREF at 0.5 um.
+     - medium
+     - Every mirror from NBIAS at 1 um with its designed current beside it; the det bench takes NBIAS from the
+       IP's own reference (the drawn MREF with RNB, the core held in power-down).
+     - det rows and power on the corrected circuit; NBIAS-mirror note
+   * - R24
+     - Releasing PRE late does not stop READY rising on the first amplitude, and a flag narrower than VBF's running
+       offset would close PRE again in a run.
+     - high
+     - READY = EN and AMP_OK and BIAS_OK, PRE = EN and not (AMP_OK and BIAS_OK); BIAS_OK low at once while BIAS_EN
+       is low; its trip (12 to 17 mV) wider than VBF's running offset (1 to 2 mV).
+     - wake bench at every corner and end, including fast at 85 C; logic bench (every state, a run with BIAS_OK
+       late) and reset test
+   * - R25
+     - A 5 us record cannot see the tail gate's error behind RF x CF = 47 us, and the varactor gate's weight was
+       understated.
+     - medium
+     - RF 0.5 Mohm with CF 40 pF (same noise at 1 MHz), so the tail gate's leakage step at release is under 0.5 mV;
+       f_drift_est_mhz weights the tail gate by 1.1 GHz/V and the varactor gates by 0.6 GHz/V, against the
+       settled reference's levels.
+     - wake bench f_drift_est_mhz; make bias-record (bias_dc); long-wake record
+   * - R29
+     - A slip in an inverted output of the wake logic that leaves PRE right passes every row.
+     - medium
+     - The logic bench checks every output in every state; the benches that judge the running core take their
+       control from the routed wake logic.
+     - logic bench (logic_bench) and its planted fault pre_b_slip; tune, imb, push, gm, pn and model benches

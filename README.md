@@ -34,6 +34,9 @@ The tank inductor (2.5 nH, Q of 10) is attached between TANKP and TANKN outside 
                                    BIAS_EN(_B), DET_EN(_B), PRE(_B) ◄───────┘          └──► READY
 ```
 
+The bias block's settled flag, BIAS_OK, goes to wake_ctrl beside AMP_OK, and AMP_OK also reaches the bias block,
+which releases the varactor gates' fast precharge path on it.
+
 The drawn core is pictured in doc/vco_core_layout.png (`make layout-png`, KLayout's renderer): the TANKP and
 TANKN trunks run down both sides on TopMetal1 and TopMetal2 with the coupling and NMOS gate capacitors outside
 them, and between them, from top to bottom, the interleaved varactors, the PMOS and NMOS pairs in two
@@ -45,10 +48,10 @@ joins the drawn core to its bias, and spice/maize_tank.spice is the top.
 | block | contents |
 |---|---|
 | vco_core (drawn) | PMOS pair DC cross-coupled, 6 units of 32 um a side; NMOS pair cross-coupled through cap_cmim, 5 units of 28 um a side; two sg13_lv_pmos MOS varactors of 16 units of 30 um each, through 6.5 pF coupling capacitors; CT across the tank as the trim; tail mirror 1:30 for 3.0 mA with MREF at the centre of MTAIL |
-| vco_bias | NMOS gate bias from a replica level through rppd; varactor gate bias of 1 Mohm from a follower; the tail gate's RF/CF filter and power-down switch; precharge bypasses across every large bias resistor |
+| vco_bias | NMOS gate bias from a 300 uA replica level through rppd; varactor gate bias of 1 Mohm from a follower, precharged through a fast path until the amplitude is up and a slow one until the bias flag; the tail gate's RF/CF filter and power-down switch; precharge bypasses across every large bias resistor; the bias flag BIAS_OK (a comparator of VBF against VBN and a hold-off of about 300 ns) |
 | vco_buf | NMOS source-coupled pair, AC-coupled from the tank, rppd loads, tail mirrored from NBIAS; fully switched, so the output amplitude is I x RL |
 | amp_det | source-follower peak rectifier against an identical replica fed from the output common mode; ratiometric threshold I x RT with RT matched to RL; comparator with hysteresis; release hold-off after enable |
-| wake_ctrl | RTL through the stock OpenROAD flow, no state: READY = EN and AMP_OK, PRE = EN and not AMP_OK, bias released two kit delay cells (about 0.7 ns) after EN falls |
+| wake_ctrl | RTL through the stock OpenROAD flow, no state: READY = EN and AMP_OK and BIAS_OK, PRE = EN and not (AMP_OK and BIAS_OK), bias released two kit delay cells (about 0.7 ns) after EN falls |
 
 ## 2. Results
 
@@ -155,11 +158,12 @@ it is missing.
 | `make cputime` | the CPU time of one run of each bench (run with -j), the table of doc/cpu-times.md |
 | `make crossings` | the shortest bench of each block at each crossing of the ranges, the table of doc/crossings.md |
 | `make stress` | the largest voltage across each core device at each corner, doc/stress-record.md |
-| `make long-wake` | the frequency from READY to 5 us at each corner (over two CPU hours a corner) |
+| `make long-wake` | the frequency and the slow bias nodes from READY to 2.5 us at each corner against a settled reference, doc/long-wake-record.md (about an hour of CPU a corner, the corners side by side) |
+| `make bias-record` | each slow bias node's DC step at release, precharged against running, at every corner and temperature end (bias_dc) |
 | `make flow` | the stock OpenROAD flow on rtl/wake_ctrl.sv and its routed netlist as kit-cell SPICE, build/flow/wake_ctrl.spice |
 | `make model` | compiles model/vco.va with OpenVAF into build/model/vco.osdi |
 | `make kvco-record` | the tuning gain over 0.1 to 1.1 V at each corner and temperature end, transistors and model, doc/kvco-record.md |
-| `make plots` | the datasheet's plots (tuning, phase-noise terms, wake) from the last sign-off run and the tuning-gain record |
+| `make plots` | the datasheet's plots (tuning, phase-noise terms, wake, frequency after READY) from the last sign-off run, the tuning-gain record and the long-wake record |
 
 ## 6. Sign-off
 
