@@ -30,10 +30,10 @@ The IP consists of the blocks in the table below.
 | block | form | contents |
 |---|---|---|
 | vco_core | drawn (Magic), extracted | PMOS pair, 6 units of 32 um a side; NMOS pair through cap_cmim, 5 units of 28 um a side; two sg13_lv_pmos MOS varactors of 16 units of 30 um through 6.5 pF coupling capacitors; CT as the trim; tail mirror 1:30 for 3.0 mA |
-| vco_bias | schematic | NMOS gate bias from a replica; varactor gate bias of 1 Mohm from a follower; the tail gate's RF/CF filter (4 kHz); precharge bypasses across every large bias resistor |
+| vco_bias | schematic | NMOS gate bias from a 300 uA replica through a 150 kohm filter; varactor gate bias of 1 Mohm from a follower, precharged through a fast and a slow path; the tail gate's RF/CF filter (8 kHz); precharge bypasses across every large bias resistor; the bias flag BIAS_OK |
 | vco_buf | schematic | NMOS source-coupled pair AC-coupled from the tank, rppd loads; fully switched, so the output amplitude is I x RL |
 | amp_det | schematic | source-follower peak rectifier against a replica fed from the output common mode; threshold I x RT with RT matched to RL; comparator with hysteresis |
-| wake_ctrl | RTL, placed and routed | READY = EN and AMP_OK, PRE = EN and not AMP_OK, DET_EN = EN, bias released two kit delay cells after EN falls |
+| wake_ctrl | RTL, placed and routed | READY = EN and AMP_OK and BIAS_OK, PRE = EN and not (AMP_OK and BIAS_OK), DET_EN = EN, bias released two kit delay cells after EN falls |
 
 ## 2. Pinout
 
@@ -138,25 +138,32 @@ section 4. The largest terms are the tail through its impulse sensitivity and th
 
 ## 7. Wake sequence
 
-With EN low the tails, the buffer and the detector are off and READY is low. The sequence after EN rises is given
-in the table below.
+With EN low the tails, the buffer and the detector are off and READY is low; the varactor gates wait near their
+running level, at 0.375 V(NBIAS) from a divider on the reference. The sequence after EN rises is given in the
+table below.
 
 | step | signal | event |
 |---|---|---|
-| 1 | EN rises | BIAS_EN, DET_EN and PRE rise with it; the precharge bypasses charge every slow bias node |
-| 2 | oscillation | the tank current comes up through the tail's filter and the swing grows to its full value |
-| 3 | AMP_OK rises | the detector sees the buffered amplitude above its rising trip (0.53 to 0.62 V peak differential) |
-| 4 | READY rises, PRE falls | one gate after AMP_OK; the bypasses open at the running bias |
-| 5 | EN falls | READY falls one gate later; BIAS_EN falls two kit delay cells later, so the amplitude is still full when READY falls |
+| 1 | EN rises | BIAS_EN, DET_EN and PRE rise with it; every slow bias node is bypassed to its source, the varactor gates through the fast path (0.5 kohm) |
+| 2 | oscillation | the 300 uA replica charges the NMOS gate bias; the tank current comes up and the tank's common mode falls by about 0.65 V, which the fast path follows |
+| 3 | AMP_OK rises | the detector sees the buffered amplitude above its rising trip (0.53 to 0.62 V peak differential); the varactor gates' fast path opens and the slow one (4 kohm) settles them again |
+| 4 | BIAS_OK rises | the flag's hold-off (about 300 ns at typ) is over and VBF is within 12 to 17 mV of VBN |
+| 5 | READY rises, PRE falls | one gate after the later of AMP_OK and BIAS_OK; every bypass opens at the running bias |
+| 6 | EN falls | READY and BIAS_OK fall one gate later; BIAS_EN falls two kit delay cells later, so the amplitude is still full when READY falls |
 
-At the typical corner the buffered output grows from about 205 ns after EN, and READY rises at 212 ns; the slowest
-wake of every corner and temperature end is in section 4 (ready_time). After READY the frequency is not yet
-settled: it falls by 16.7 MHz (typ) and 18.3 MHz (slow) over the next 5 us and is still moving by 2.4 to 3.2 MHz a
-microsecond (doc/long-wake-record.md), so the synthesizer's loop must track that ramp after a wake. The waveform of the wake bench at the typical corner is plotted below.
+READY therefore rises only once the slow bias nodes are at their running levels, and the frequency then stays
+where it is: section 4 gives the wake bench's READY time (ready_time), the frequency at READY against a settled
+reference at the same corner and control voltage (f_err_at_ready_mhz) and the slow nodes' distance from their
+sources weighted by the frequency's sensitivity to each (wake_drift). The waveform of the wake bench at the
+typical corner is plotted below.
 
 ![Wake from power-down](wake.png)
 
 The plot is written by `make plots` (scripts/plots/wake.gp) from the wake bench at typ in the run of section 4.
+The long-wake record (doc/long-wake-record.md, `make long-wake`) follows the frequency and the slow nodes from
+READY to 2.5 us at each corner; the typical run is plotted below (scripts/plots/longwake.gp).
+
+![After READY](long_wake.png)
 
 ## 8. Verilog-A model
 
@@ -175,7 +182,7 @@ given in the table below.
 | BIAS_EN | the wake logic's bias enable, read as a smooth level about VDD / 2 |
 | OUTP, OUTN | buffered output, OUTP - OUTN = amp cos(phase) about the common mode vcm |
 | AMP_OK | the detector's output, 0 to VDD |
-| BIAS_OK | the bias-settled flag, 0 to VDD: high once the bias state has settled, low at once while BIAS_EN is low |
+| BIAS_OK | the bias-settled flag, 0 to VDD: high once the bias has settled and the flag's hold-off t_flag after BIAS_EN is over, low at once while BIAS_EN is low |
 
 The model bench fits the model at each corner on that corner's own transistor runs: ten tune points at 0.1 V steps
 from 0.1 to 1.1 V with 0.6 V left out give the tuning curve, the amplitude and the start-up time constant. It then
@@ -188,14 +195,15 @@ section 4). The fits of that run are given in the table below.
 | slow | 2.41046 | 0.08734 | 0.6736 | 0.3695 | 969.5 | 0.3209 | 1.573 | 2.43144 | 2.43161 | 0.0072 |
 | fast | 2.45183 | 0.07776 | 0.5311 | 0.3421 | 993.7 | 0.3647 | 1.563 | 2.43311 | 2.43636 | 0.1336 |
 
-The detector's trips come from the det bench and t_settle from the wake bench, both at typ, and are
+The detector's trips come from the det bench and t_settle and t_flag from the wake bench, all at typ, and are
 not refitted at each corner. `make kvco-record` keeps the tuning gain over the whole control range at every
 corner and temperature end, transistors and model side by side (doc/kvco-record.md): the model stays within
 0.18% of the transistors, and the gain keeps its sign over 0.1 to 1.1 V everywhere.
 
 ## 9. Wake logic
 
-rtl/wake_ctrl.sv holds the wake logic, with no state: READY = EN and AMP_OK, PRE = EN and not AMP_OK, DET_EN = EN,
+rtl/wake_ctrl.sv holds the wake logic, with no state: READY = EN and AMP_OK and BIAS_OK, PRE = EN and not
+(AMP_OK and BIAS_OK), DET_EN = EN,
 and BIAS_EN = EN or EN delayed by two instantiated kit delay cells (sg13g2_dlygate4sd3_1), with inverted copies.
 The delay cells hold the buffer's bias on after READY has fallen, so READY is never high on a collapsing output;
 the flow keeps them untouched. The kit's stock OpenROAD flow places and routes it (flow/run.sh) at its slow and
