@@ -24,7 +24,7 @@ dev RGF2  rppd         {P PREF M GF2}                  {w=0.5u l=38.5u body=VSS}
 dev CGF2  cap_cmim     {c0 VSF2 c1 GF2}                {w=5.8u l=5.8u}        "matched to CGF1"
 dev CGG2  cap_cmim     {c0 GF2 c1 VSS}                 {w=5.8u l=5.8u}        "matched to CGG1"
 dev RSB1  rppd         {P VG1 M VSB1}                  {w=1u l=15.3u body=VSS} "slow precharge, 4 kohm: 35 ns settling of 8.7 pF, so the gate is back at VB within 0.2 mV of the common-mode step that opening the fast path causes (9 mV) before the flag's hold-off ends; it loads the gate a ninth as much as the fast path, so its own opening moves the gate by about 1 mV"
-dev SB1   sg13_lv_nmos {D VSB1 G GB1 S VB B VSS}       {w=8u l=0.13u ng=2}    "slow path switch, 0.1 to 0.25 kohm: a 2 um switch (1 kohm at ss, -20 C) let 90 mV of swing reach its channel and rectified about 0.9 uA through the closed path, 4 mV on the gate"
+dev SB1   sg13_lv_nmos {D VSB1 G GB1 S VB B VSS}       {w=8u l=0.13u ng=2}    "slow path switch, 0.1 to 0.25 kohm, a sixteenth of RSB1 or less at every corner; its channel charge moves the gate by about -2 mV as it opens (ss, -20 C), which CDB1 does not take back"
 dev RGB1  rppd         {P PRE M GB1}                   {w=0.5u l=38.5u body=VSS} "20 kohm gate feed"
 dev CGB1  cap_cmim     {c0 VSB1 c1 GB1}                {w=4.1u l=4.1u}        "25 fF: with CGH1 the gate follows half its drain's swing, as the fast path's"
 dev CGH1  cap_cmim     {c0 GB1 c1 VSS}                 {w=4.1u l=4.1u}        "25 fF, the divider's lower half"

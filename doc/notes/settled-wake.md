@@ -13,7 +13,7 @@ The sequence after EN rises is as follows.
 | phase | what closes or opens | why |
 |---|---|---|
 | EN to AMP_OK | every bypass closed; the varactor gates through the fast path (0.5 kohm) | the gates follow the tank's 0.65 V common-mode fall as the NMOS pair turns on; the 300 uA replica charges VBF and the gates behind it (15.7 pF) |
-| AMP_OK to BIAS_OK | the fast path opens, the slow one (4 kohm) stays | opening the fast path changes the tank's load and its common mode by about 11 mV, which CC couples onto the gates; the slow path takes them back to VB |
+| AMP_OK to BIAS_OK | the fast path opens, the slow one (4 kohm) stays | opening the fast path changes the tank's load and its common mode by about 11 mV, which CC couples onto the gates; the slow path (35 ns) takes them back to VB |
 | BIAS_OK | every bypass opens, READY rises | BIAS_OK = the hold-off is over and VBF is within the comparator's trip of VBN and BIAS_EN is high |
 
 BIAS_OK is made in vco_bias. A comparator in weak inversion compares VBF with VBN through a pair whose VBF side is
@@ -55,6 +55,14 @@ microsecond after release. A capacitor from the drain to VSS would hold the swin
 series resistor it loads the gate with about 1/R at 2.4 GHz (0.25 mS with 4 kohm, a tenth of the tank's own
 loss) for as long as the IP runs. Fix: each switch's gate is fed through 20 kohm and held at half its drain's swing by two equal
 capacitors, so neither end of the open switch ever sits a threshold below its gate.
+
+**The slow path's own opening kicked the gates.** The bootstrap capacitor of the slow path's switch takes 28 fC
+from the path as its gate falls, 3 mV on the gate at ss, -20 C. A 25 fF capacitor from PRE_B, which rises as PRE
+falls, puts it back. The switch's own channel charge stays: with the 8 um switch the gates open about 2 mV below
+VB at ss, -20 C (time-weighted means over 40 ns windows of a scratch transient of the whole circuit).
+
+**The tail filter settled too slowly at slow.** With CF at 40 pF the 6 um bypass (about 3.5 kohm at ss, 1.14 V,
+-20 C) settled with 140 ns and released CF 1.1 mV short. The bypass is four times wider.
 
 **The varactor gates waited at VSS in power-down.** At wake they then rose by 0.18 V, and the varactors moved
 that much charge into VCTRL. In power-down VB now sits at 0.375 V(NBIAS) from a divider on NBIAS (1 uA of IREF,
