@@ -70,10 +70,11 @@ the planted layout fault caught, and core_startup_margin 2.78 at its worst (slow
 divider fixture divided at all seven wake runs (f_div_ghz half of f_ghz, 477 to 557 mV peak differential).
 
 The band's margins on the extracted core: the lowest frequency at VCTRL 1.1 V is 2.36948 GHz (fast, 85 C), 30.5 MHz
-under 2.400 GHz; the highest at 0.1 V is 2.51113 GHz (slow, -20 C), 27.6 MHz over 2.4835 GHz, short of the 30 MHz
+under 2.400 GHz; the highest at 0.1 V is 2.50887 GHz (slow, -20 C), 25.4 MHz over 2.4835 GHz, short of the 30 MHz
 aimed at. At two crossings of passives against transistors, run outside CI by `make crossings`, the band misses an
 edge: its bottom by 1.4 MHz (ss, 1.14 V, -20 C, res and cap bcs) and its top by 15.6 MHz (ff, 1.26 V, 85 C, res and
-cap wcs); every other row holds at every crossing (doc/crossings.md, signoff/pending).
+cap wcs); every other row holds at every crossing (doc/crossings.md, signoff/pending). The crossings were run
+before the settled wake's bias changes and not run again on them.
 
 <!-- results:begin -->
 | row | limit | worst | unit | run (bench, corner, netlist) | status |

@@ -44,6 +44,18 @@ printed it), with other simulations sharing the machine.
 The model bench is over its budget (signoff/pending, model_cpu): eleven transistor points of the tune rig at about
 40 CPU s each, three at a time.
 
+## Costs added with the settled wake
+
+The settled wake added runs and devices to the benches; the figures below are from single runs of 2026-12-25
+(`signoff sim` with `/usr/bin/time`, the machine shared with other simulations) and were not run again as a table.
+
+| bench | change | CPU before and after |
+|---|---|---|
+| det | NBIAS from the IP's own reference: vco_osc (core in power-down and vco_bias) in the bench | 21.8 s and 33.6 s a run at typ, -20 C; 35 to 41 s a run over the corners and samples, against the 20 s of the budget |
+| tune, imb, push, pn, model | control from the routed wake logic, about 45 more MOS devices | tune +29 %, imb +40 %, push +41 %, pn +28 % (typ) |
+| gm | control from the routed wake logic | about 2 s to 8 s of ngspice a run |
+| wake | a second run of 300 ns from the operating point, the settled reference | about half the wake run's 570 ns again |
+
 ## The whole run
 
 `.ci/run` on a clean clone of commit 44c826d with an empty HOME, on 2026-12-25 on this machine (8 cores): it

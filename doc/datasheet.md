@@ -120,9 +120,10 @@ model, fitted on that corner's own transistor runs, as lines.
 ![Tuning curves](tuning.png)
 
 The plot is written by `make plots` (scripts/plot_data.tcl and scripts/plots/tuning.gp) from the tuning-gain
-record of 2026-12-25 (`make kvco-record`, doc/kvco-record.md). The band's margins on the extracted core are
-30.5 MHz at the bottom (2.36948 GHz at fast, 85 C, VCTRL 1.1 V) and 27.6 MHz at the top (2.51113 GHz at slow,
--20 C, VCTRL 0.1 V), from the tune bench in the run of section 4.
+record of 2026-12-25 (`make kvco-record`, doc/kvco-record.md), made before the settled wake's bias changes and not
+run again on them. The band's margins on the extracted core are 30.5 MHz at the bottom (2.36948 GHz at fast, 85 C,
+VCTRL 1.1 V) and 25.4 MHz at the top (2.50887 GHz at slow, -20 C, VCTRL 0.1 V), from the tune bench in the run of
+section 4.
 
 ## 6. Phase noise
 
@@ -151,11 +152,12 @@ table below.
 | 5 | READY rises, PRE falls | one gate after the later of AMP_OK and BIAS_OK; every bypass opens at the running bias |
 | 6 | EN falls | READY and BIAS_OK fall one gate later; BIAS_EN falls two kit delay cells later, so the amplitude is still full when READY falls |
 
-READY therefore rises only once the slow bias nodes are at their running levels, and the frequency then stays
-where it is: section 4 gives the wake bench's READY time (ready_time), the frequency at READY against a settled
-reference at the same corner and control voltage (f_err_at_ready_mhz) and the slow nodes' distance from their
-sources weighted by the frequency's sensitivity to each (wake_drift). The waveform of the wake bench at the
-typical corner is plotted below.
+READY therefore rises only once the slow bias nodes are at their running levels. In the run of section 4 READY
+rises 292.9 to 432.7 ns after EN, and the frequency over the 20 periods after READY is within -0.71 to -1.38 MHz of
+a settled reference at the same corner and control voltage (the wake bench's f_err_at_ready_mhz). The wake bench
+also reads each slow node at READY against its source's settled level, weighted by the frequency's sensitivity to
+it (f_drift_est_mhz): 1.02 to 2.93 MHz, over the 2 MHz aimed at in four of its seven runs, so that figure is not yet
+a row and stands in signoff/pending. The waveform of the wake bench at the typical corner is plotted below.
 
 ![Wake from power-down](wake.png)
 
@@ -250,10 +252,11 @@ chapter 3. The changes for 1.2 V sg13_lv devices and their reasons are listed in
 Every row of the specification is met in the run of section 4 except the stretch goal of phase noise. The items
 that stay open are listed in signoff/pending with their reasons and best figures, and CI prints that list:
 
-- the stretch phase noise of -116 dBc/Hz at typ (-115.13 dBc/Hz);
+- the stretch phase noise of -116 dBc/Hz at typ (-114.37 dBc/Hz);
 - at two crossings of the passives against transistors the band misses an edge by 1.4 and 15.6 MHz
-  (doc/crossings.md), and the top margin of 27.6 MHz is under the 30 MHz aimed at;
-- the frequency still drifts by 17 to 18 MHz in the 5 us after READY (section 7), and the long-wake record has no
-  run at the fast corner;
+  (doc/crossings.md, not run again on the settled wake's bias), and the top margin of 25.4 MHz is under the 30 MHz
+  aimed at;
+- the wake bench's estimate of the drift still to come after READY (f_drift_est_mhz) is over 2 MHz at four of its
+  seven runs, at most 2.93 MHz (fast, 85 C), while the frequency at READY is within 1.4 MHz of the settled one;
 - the whole CI run takes 58.8 to 66.7 minutes on 8 cores against the 30 minutes aimed at, and the model bench is over its
   CPU budget.

@@ -26,7 +26,13 @@ that the row runs at.
 | R15 tank parasitics and the high band edge | tune rows on the extracted core; CT trimmed on the extraction (varactor-gain note and the RF start-up note) | band 2.36948 GHz (fast, 85 C) to 2.51113 GHz (slow, -20 C) at the worst edges, clean-clone run of 2026-12-25: 30.5 and 27.6 MHz of margin, the second under the 30 MHz aimed at; at the two passive crossings the band misses an edge by 1.4 and 15.6 MHz (crossings record of 2026-12-25, signoff/pending) |
 | R16 threshold mismatch at typical only | det bench, 12 mismatch samples at each corner and both temperature ends (ready_threshold_mismatch) | falling trip 486 mV worst nominal (slow, -20 C), 427 mV worst sample (slow, -20 C, sample 2; 438 mV with the hand-placed logic in the run of 858a4e3); met |
 | R17 divider, tuning-gain sign, device stress | wake bench prints f_div_ghz and div_amp_mv (divider-hot note); `make stress` (stress-record.md); `make kvco-record` (kvco-record.md) | f_div_ghz half of f_ghz in all seven wake runs (1.22608 to 1.23742 GHz), 477 to 557 mV peak differential; largest stress 1.370 V (NMOS pair gate to bulk, slow) against the kit's 1.6 V; the tuning gain keeps its sign from 0.1 to 1.1 V at every corner and temperature end, 11.4 MHz/V at its smallest (slow, 85 C, 0.1 V); met |
-| R18 frequency drift after READY | wake bench f_err_at_ready_mhz; `make long-wake` (long-wake-record.md, varactor-gate drift note); wake start-history note | f_err_at_ready_mhz 0.8 to 5.3 MHz over the seven wake runs; from READY to 5 us the frequency falls 16.7 MHz at typ and 18.3 MHz at slow and is still moving (long-wake record of 2026-12-25, fast not run): not mended (signoff/pending, long_wake_drift, long_wake_record) |
+| R18 frequency drift after READY | replaced by R19 (the drift was the NMOS gate bias); wake bench f_err_at_ready_mhz and f_drift_est_mhz; `make long-wake` (long-wake record) | see R19 |
+| R19 READY raised while the NMOS gate bias is 0.3 V short | wake bench at every corner and temperature end: READY waits for BIAS_OK; f_drift_est_mhz, each slow node at READY against its source's settled level weighted by the frequency's sensitivity (0.12, 1.1 and 0.6 GHz/V); `make long-wake` at typ, slow and fast (long-wake record); settled-wake note | f_drift_est_mhz 1.02 to 2.93 MHz, over 2 MHz at fast 85 C (2.93), slow at both ends (2.04, 2.25) and typ 85 C (2.03): not yet a row (signoff/pending, wake_drift); READY at 292.9 to 432.7 ns |
+| R20 wake bench read inside the drift, two benches 33 MHz apart | wake bench f_err_at_ready_mhz: the 20 periods after READY against a run from the operating point with EN high at the control voltage found at READY, holding its precharge as a wake does (f_settled_ghz); wake against the tune rig at typ (wake-tune note) | f_err_at_ready_mhz -0.71 to -1.38 MHz over the seven wake runs; met against the 2 MHz of the wake budget |
+| R22 mirrors from NBIAS at half the reference's length, det bench on a copy of MREF | every mirror from NBIAS at L = 1 um; det bench from the IP's own reference (NBIAS-mirror note); power and the det rows on the corrected circuit | see the power, ready_threshold and ready_threshold_mismatch rows of the README; buffer tail 2.224 mA and MIT 62.4 uA at typ (design 2.2 mA and 60 uA) |
+| R24 READY rising on the first amplitude; a flag narrower than VBF's running offset | READY = EN and AMP_OK and BIAS_OK in the RTL; wake bench at every corner and end, fast at 85 C included; logic bench (every output in every state, a run with BIAS_OK late) and reset test | READY never before BIAS_OK; the flag does not drop once PRE opens in any wake run (trip 12 to 17 mV, VBF's running offset 1 to 2 mV); logic bench 0 failed checks |
+| R25 the tail gate's error hidden by its 47 us filter; the varactor gate's weight | RF 0.5 Mohm with CF 40 pF; `make bias-record` (bias_dc: each node's DC step at release, precharged against running); the wake bench's f_drift_est_mhz weights the tail gate by 1.1 GHz/V | tail gate step at release -0.07 to -0.30 mV at every corner and temperature end (bias record of 2026-12-25); d_tg_mv at READY -0.25 to -1.02 mV in the wake runs |
+| R29 a slip in an inverted output of the wake logic | logic bench checks each output in every state (logic_bench) with its planted fault pre_b_slip; tune, imb, push, gm, pn and the model's transistor points take their control from the routed wake logic | logic bench 0 failed checks; pre_b_slip caught (see the fault list of the run) |
 | stability of feedback loops, start-up of self-biased blocks | the IP holds no feedback amplifier and no self-biased reference: every bias comes from the bench's IREF through mirrors and followers, the replica that biases the NMOS gates is an open mirror, and the comparator's positive feedback is its hysteresis, measured by the det bench (trip_rise_mv, trip_fall_mv). The oscillator's own start-up is the start-up ratio and the wake bench | no loop to show; start-up shown by the gm and wake rows |
 | C1 varactor series loss missing | replaced by R13: the varactors and pairs run on the kit's RF model with each drawn unit's geometry, in every bench | see R13 |
 | C2 READY pulse at wake with no oscillation under mismatch | deadtank bench with 6 fixed-seed mismatch samples at each corner (dead_tank_ready_mismatch); it prints the comparator margin beside the count | READY high 0 ns in all 21 runs; comparator margin 89.5 to 179.5 mV over the runs (92.7 mV nominal at slow); met |

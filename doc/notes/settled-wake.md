@@ -67,3 +67,16 @@ VB at ss, -20 C (time-weighted means over 40 ns windows of a scratch transient o
 **The varactor gates waited at VSS in power-down.** At wake they then rose by 0.18 V, and the varactors moved
 that much charge into VCTRL. In power-down VB now sits at 0.375 V(NBIAS) from a divider on NBIAS (1 uA of IREF,
 open while running).
+
+## Runs
+
+The design was found with scratch transients of the whole circuit at tt, 1.2 V, 27 C, ff, 1.26 V, 85 C and ss,
+1.14 V, -20 C on 2026-12-25 (EN at 50 ns, VCTRL 0.6 V through the loop filter, 10 ps steps, means over 40 ns
+windows), with every slow node saved. Early readings of the varactor gates were plain means of the simulator's
+uneven time points and read up to 4 mV off; the figures above are time-weighted. The final circuit then ran in
+the clean-clone CI run of commit d70f4f4 (`signoff run signoff/maize_tank.toml`), whose wake bench at each corner
+and temperature end gives the figures of the README and the datasheet: READY at 292.9 to 432.7 ns,
+f_err_at_ready_mhz -0.71 to -1.38 MHz, and f_drift_est_mhz 1.02 to 2.93 MHz, over 2 MHz at four of the seven runs
+(signoff/pending, wake_drift). The DC steps at release are from `make bias-record` of 2026-12-25 on the same
+circuit (tail gate -0.07 to -0.30 mV, NMOS gate bias -0.77 to +0.16 mV, varactor gates +0.07 to +0.96 mV at VCTRL
+0.6 V and up to 10.9 mV at VCTRL 1.1 V, ff, 85 C, where the tuning gain is 24 MHz/V).
