@@ -130,6 +130,9 @@ proc gm::deck {context} {
         "" \
         ".control" \
         "set num_threads=1" \
+        "* a tera-ohm from every node to ground: with the wake logic in the operating" \
+        "* point some mismatch samples left the AC matrix singular (slow, -20 C)" \
+        "option rshunt=1e12" \
         "foreach control_v [setting control]" \
         "  alter VCTL dc = \$control_v" \
         "  foreach precharge 1 0" \
@@ -293,7 +296,9 @@ proc gm::main {} {
     set handle [open [file join $folder run.sp] w]
     puts -nonewline $handle [deck $context]
     close $handle
-    set status [catch {exec sh -c "cd '$folder' && exec ngspice -b run.sp > run.log 2>&1"}]
+    # The simulator's notes go to their own file: written unbuffered, they
+    # landed inside the echoed lines when both streams shared one.
+    set status [catch {exec sh -c "cd '$folder' && exec ngspice -b run.sp > run.log 2> run.err"}]
     set handle [open [file join $folder run.log]]
     set text [read $handle]
     close $handle

@@ -162,10 +162,9 @@ a row and stands in signoff/pending. The waveform of the wake bench at the typic
 ![Wake from power-down](wake.png)
 
 The plot is written by `make plots` (scripts/plots/wake.gp) from the wake bench at typ in the run of section 4.
-The long-wake record (doc/long-wake-record.md, `make long-wake`) follows the frequency and the slow nodes from
-READY to 2.5 us at each corner; the typical run is plotted below (scripts/plots/longwake.gp).
-
-![After READY](long_wake.png)
+The long-wake record (`make long-wake`) follows the frequency and the slow nodes from READY to 2.5 us at each
+corner against the same settled reference; `make plots` draws its typical run (scripts/plots/longwake.gp). It has
+not been run to its end on this circuit (signoff/pending, long_wake_record), so this section has no such plot yet.
 
 ## 8. Verilog-A model
 

@@ -1,5 +1,10 @@
 # maize-tank: long-wake record
 
+The record below is of release 1, before the settled wake, when READY rose on the first amplitude; the figures
+are those of the bench as it was then (5 us, the varactor gates alone beside the frequency). The bench now runs to
+2.5 us with every slow bias node saved and a settled reference beside it, and its record on the settled wake has
+not been run to its end (signoff/pending, long_wake_record).
+
 The long-wake bench (benches/long_wake.sp, `make long-wake`) runs the whole circuit from power-down with EN held
 high for 5 us and reads the frequency over 40 periods from READY, from 500 ns, from each whole microsecond after
 EN and from 4.983 us, with the varactor gates' mean over the same windows (hazard R18). The runs below are single
