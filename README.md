@@ -57,17 +57,26 @@ joins the drawn core to its bias, and spice/maize_tank.spice is the top.
 
 The table below gives the worst value of each row over every corner, temperature end and mismatch sample that
 sign-off ran, from the whole `signoff run signoff/maize_tank.toml` that `.ci/run` made on a clean clone of commit
-44c826d on 2026-12-25 with an empty HOME (the table is written by `make results`). `.ci/run` passed, and both
-configurations ended in SIGNOFF PASS: every row of the specification is met except the stretch goal of phase
-noise, and the three planted faults of this configuration were caught. In every row whose bench holds the core,
-the core is its extraction (build/merged/vco_core.spice) with the bench inductor reattached, and the other analog
-blocks are schematics: signoff labels such a run "schematic", and the table says "core extracted" there. The det
-rows run the buffer, detector and wake logic without the core, on schematics. The wake logic is the stock flow's
-routed netlist in every run; the logic rows are labelled "configured". Phase noise is an estimate from a measured
-impulse sensitivity function and the .noise of each device, not a periodic noise analysis. The drawn core's own
-configuration, `signoff run signoff/vco_core.toml`, ended in SIGNOFF PASS in the same run: DRC clean, LVS matched,
-the planted layout fault caught, and core_startup_margin 2.78 at its worst (slow, 85 C). In the same run the
-divider fixture divided at all seven wake runs (f_div_ghz half of f_ghz, 477 to 557 mV peak differential).
+d70f4f4 on 2026-12-25 with an empty HOME (the table is written by `make results`). `.ci/run` failed: this
+configuration ended in SIGNOFF FAIL and the drawn core's in SIGNOFF PASS, after 101.8 minutes on 8 cores with
+long-wake runs (three ngspice) beside it for most of its time. Two checks failed, and both are mended in the
+commits after it, which no whole CI run has covered: four of the 32 mismatch runs of the gm bench gave no figure
+(in three the simulator's notes landed inside its echoed lines, and in one the AC analysis found a singular
+matrix; the bench now keeps the notes apart and shunts every node with a tera-ohm), so startup_margin_mismatch
+reads "not measured" below, and the planted fault mvb_gate no longer applied to the changed vco_bias source and
+was remade. The gm bench with the mend, `signoff sim signoff/maize_tank.toml gm --corner slow --samples 16` on
+2026-12-25, gave every one of its 32 samples: 2.71839 at worst (85 C, sample 9) and 2.73213 nominal. In every row whose bench holds the core, the core is its extraction
+(build/merged/vco_core.spice) with the bench inductor reattached, and the other analog blocks are schematics:
+signoff labels such a run "schematic", and the table says "core extracted" there. The det rows run the buffer,
+detector and wake logic with NBIAS from the IP's own reference (the extracted core held in power-down). The wake
+logic is the stock flow's routed netlist in every run, and the benches that judge the running core take their
+control from it; the logic rows are labelled "configured". Phase noise is an estimate from a measured impulse
+sensitivity function and the .noise of each device, not a periodic noise analysis. In the same run the divider
+fixture divided at all seven wake runs (f_div_ghz half of f_ghz, 491 to 546 mV peak differential), READY rose 292.9
+to 432.7 ns after EN, and the frequency over the 20 periods after READY was within -0.71 to -1.38 MHz of the wake
+bench's settled reference (f_err_at_ready_mhz). The wake bench's estimate of the drift still to come from the slow
+bias nodes (f_drift_est_mhz) read 1.02 to 2.93 MHz, over the 2 MHz aimed at in four runs, so it is not yet a row
+(signoff/pending, wake_drift).
 
 The band's margins on the extracted core: the lowest frequency at VCTRL 1.1 V is 2.36948 GHz (fast, 85 C), 30.5 MHz
 under 2.400 GHz; the highest at 0.1 V is 2.50887 GHz (slow, -20 C), 25.4 MHz over 2.4835 GHz, short of the 30 MHz
@@ -80,32 +89,32 @@ before the settled wake's bias changes and not run again on them.
 | row | limit | worst | unit | run (bench, corner, netlist) | status |
 |---|---|---|---|---|---|
 | tuning_low | <= 2.400 | 2.36948 | GHz | tune, fast temp=85, core extracted | met |
-| tuning_high | >= 2.4835 | 2.51113 | GHz | tune, slow temp=-20, core extracted | met |
-| phase_noise | <= -110 | -113.73 | dBc/Hz | pn, fast, core extracted | met |
-| power | <= 7.5 | 7.03396 | mW | wake, typ, core extracted | met |
-| ready_time | <= 1000 | 313.148 | ns | wake, slow temp=-20, core extracted | met |
-| ready_amplitude | >= 400 | 884.29 | mV | wake, slow temp=85, core extracted | met |
-| ready_release | >= 400 | 903.089 | mV | wake, slow temp=85, core extracted | met |
-| ready_threshold | >= 400 | 486.346 | mV | det, slow temp=-20, schematic | met |
-| ready_threshold_mismatch | >= 400 | 426.918 | mV | det, slow temp=-20 sample 2, schematic | met |
-| powerdown_current | <= 2.0 | 0.90222 | uA | pd, fast, core extracted | met |
-| startup_margin | >= 2.0 | 2.78118 |  | gm, slow temp=85, core extracted | met |
-| startup_margin_mismatch | >= 2.0 | 2.7409 |  | gm, slow temp=85 sample 9, core extracted | met |
-| model_agreement | <= 1.0 | 0.1336 | % | model, fast, core extracted | met |
-| function_typ | >= 2.400, <= 2.4835 | 2.46319 | GHz | wake, typ, core extracted | met |
-| function | >= 400 | 903.054 | mV | wake, slow temp=85, core extracted | met |
-| amplitude_imbalance | <= 5.0 | 0.940667 | % | imb, typ sample 9, core extracted | met (stretch) |
+| tuning_high | >= 2.4835 | 2.50887 | GHz | tune, slow temp=-20, core extracted | met |
+| phase_noise | <= -110 | -113.1 | dBc/Hz | pn, fast, core extracted | met |
+| power | <= 7.5 | 6.90489 | mW | wake, typ, core extracted | met |
+| ready_time | <= 1000 | 432.717 | ns | wake, slow temp=-20, core extracted | met |
+| ready_amplitude | >= 400 | 825.794 | mV | wake, fast temp=85, core extracted | met |
+| ready_release | >= 400 | 827.979 | mV | wake, fast temp=85, core extracted | met |
+| ready_threshold | >= 400 | 460.614 | mV | det, fast temp=-20, core extracted | met |
+| ready_threshold_mismatch | >= 400 | 460.278 | mV | det, fast temp=-20 sample 8, core extracted | met |
+| powerdown_current | <= 2.0 | 0.974506 | uA | pd, fast, core extracted | met |
+| startup_margin | >= 2.0 | 2.73211 |  | gm, slow temp=85, core extracted | met |
+| startup_margin_mismatch | >= 2.0 | |  | gm | not measured |
+| model_agreement | <= 1.0 | 0.1293 | % | model, fast, core extracted | met |
+| function_typ | >= 2.400, <= 2.4835 | 2.43071 | GHz | wake, typ, core extracted | met |
+| function | >= 400 | 828.013 | mV | wake, fast temp=85, core extracted | met |
+| amplitude_imbalance | <= 5.0 | 1.19111 | % | imb, typ sample 13, core extracted | met (stretch) |
 | logic_bench | <= 0 | 0.0 |  | logic, typ, configured | met |
 | logic_reset | <= 0 | 0.0 |  | reset, typ, configured | met |
-| logic_setup_slack | >= 0 | 1.059 | ns | flow, typ, configured | met |
-| logic_hold_slack | >= 0 | 2.08 | ns | flow, typ, configured | met |
+| logic_setup_slack | >= 0 | 0.803 | ns | flow, typ, configured | met |
+| logic_hold_slack | >= 0 | 2.083 | ns | flow, typ, configured | met |
 | logic_route | <= 0 | 0.0 |  | flow, typ, configured | met |
-| phase_noise_stretch | <= -116 | -115.13 | dBc/Hz | pn, typ, core extracted | missed (stretch) |
-| pushing | <= 100 | 49.3167 | MHz/V | push, typ, core extracted | met (stretch) |
+| phase_noise_stretch | <= -116 | -114.37 | dBc/Hz | pn, typ, core extracted | missed (stretch) |
+| pushing | <= 100 | 58.45 | MHz/V | push, typ, core extracted | met (stretch) |
 | ready_guard_pulse | <= 0 | 0.0 | ns | enpulse, typ, core extracted | met |
-| ready_recover_pulse | <= 1000 | 29.3 | ns | enpulse, fast, core extracted | met |
+| ready_recover_pulse | <= 1000 | 46.02 | ns | enpulse, fast, core extracted | met |
 | ready_guard_pulse_long | <= 0 | 0.0 | ns | enpulse_long, typ, core extracted | met |
-| ready_recover_pulse_long | <= 1000 | 268.26 | ns | enpulse_long, slow, core extracted | met |
+| ready_recover_pulse_long | <= 1000 | 433.9 | ns | enpulse_long, slow, core extracted | met |
 | ready_guard_ramp | <= 0 | 0.0 | ns | ramp, typ, core extracted | met |
 | ready_recover_ramp | <= 1000 | 0.0 | ns | ramp, typ, core extracted | met |
 | dead_tank_ready | <= 0 | 0.0 | ns | deadtank, typ, core extracted | met |

@@ -58,6 +58,12 @@ The settled wake added runs and devices to the benches; the figures below are fr
 
 ## The whole run
 
+`.ci/run` on a clean clone of commit d70f4f4 with an empty HOME, on 2026-12-25 on this machine (8 cores), with up
+to three long-wake runs and a scratch transient beside it for most of its time: it took 6111 s of wall time (101.8
+minutes) and 33,824 CPU s (user 33,666 s and system 158 s of every process it started, from /usr/bin/time -v around
+`bash .ci/run`), and failed (README, section 2). The spec check of `signoff run signoff/maize_tank.toml` took
+5774 s and its planted faults 148 s, one of which could not apply. The earlier runs are below.
+
 `.ci/run` on a clean clone of commit 44c826d with an empty HOME, on 2026-12-25 on this machine (8 cores): it
 passed in 4003 s of wall time (66.7 minutes); its CPU time was not totalled. One long-wake run (one ngspice)
 shared the machine for its first 41 minutes. The spec check of `signoff run signoff/maize_tank.toml` took

@@ -67,9 +67,11 @@ The rows of section 4 are judged over the conditions below, and the benches atta
 ## 4. Electrical characteristics
 
 The table below gives the worst value of each row over every corner, temperature end and mismatch sample of the
-whole `signoff run signoff/maize_tank.toml` that `.ci/run` made on a clean clone of commit 44c826d on 2026-12-25
-with an empty HOME (written by `make results`); it ended in SIGNOFF PASS, and so did the drawn core's own
-configuration. In every row whose bench holds the core, the core is its extraction with the
+whole `signoff run signoff/maize_tank.toml` that `.ci/run` made on a clean clone of commit d70f4f4 on 2026-12-25
+with an empty HOME (written by `make results`); it ended in SIGNOFF FAIL, and the drawn core's own configuration in
+SIGNOFF PASS. Four mismatch runs of the gm bench gave no figure there, so startup_margin_mismatch reads "not
+measured", and a planted fault no longer applied; both are mended after that run (README, section 2), and the gm
+bench with the mend gave all 32 samples, 2.71839 at worst. In every row whose bench holds the core, the core is its extraction with the
 bench inductor reattached and the other analog blocks are schematics with estimated wire loads ("core
 extracted"). Phase noise is an estimate from a measured impulse sensitivity function and the .noise of each device,
 not a periodic noise analysis. The model row compares the Verilog-A model with the transistors of the extracted
@@ -80,32 +82,32 @@ the model in ngspice (logic) and the stock OpenROAD flow (flow); signoff labels 
 | row | limit | worst | unit | run (bench, corner, netlist) | status |
 |---|---|---|---|---|---|
 | tuning_low | <= 2.400 | 2.36948 | GHz | tune, fast temp=85, core extracted | met |
-| tuning_high | >= 2.4835 | 2.51113 | GHz | tune, slow temp=-20, core extracted | met |
-| phase_noise | <= -110 | -113.73 | dBc/Hz | pn, fast, core extracted | met |
-| power | <= 7.5 | 7.03396 | mW | wake, typ, core extracted | met |
-| ready_time | <= 1000 | 313.148 | ns | wake, slow temp=-20, core extracted | met |
-| ready_amplitude | >= 400 | 884.29 | mV | wake, slow temp=85, core extracted | met |
-| ready_release | >= 400 | 903.089 | mV | wake, slow temp=85, core extracted | met |
-| ready_threshold | >= 400 | 486.346 | mV | det, slow temp=-20, schematic | met |
-| ready_threshold_mismatch | >= 400 | 426.918 | mV | det, slow temp=-20 sample 2, schematic | met |
-| powerdown_current | <= 2.0 | 0.90222 | uA | pd, fast, core extracted | met |
-| startup_margin | >= 2.0 | 2.78118 |  | gm, slow temp=85, core extracted | met |
-| startup_margin_mismatch | >= 2.0 | 2.7409 |  | gm, slow temp=85 sample 9, core extracted | met |
-| model_agreement | <= 1.0 | 0.1336 | % | model, fast, core extracted | met |
-| function_typ | >= 2.400, <= 2.4835 | 2.46319 | GHz | wake, typ, core extracted | met |
-| function | >= 400 | 903.054 | mV | wake, slow temp=85, core extracted | met |
-| amplitude_imbalance | <= 5.0 | 0.940667 | % | imb, typ sample 9, core extracted | met (stretch) |
+| tuning_high | >= 2.4835 | 2.50887 | GHz | tune, slow temp=-20, core extracted | met |
+| phase_noise | <= -110 | -113.1 | dBc/Hz | pn, fast, core extracted | met |
+| power | <= 7.5 | 6.90489 | mW | wake, typ, core extracted | met |
+| ready_time | <= 1000 | 432.717 | ns | wake, slow temp=-20, core extracted | met |
+| ready_amplitude | >= 400 | 825.794 | mV | wake, fast temp=85, core extracted | met |
+| ready_release | >= 400 | 827.979 | mV | wake, fast temp=85, core extracted | met |
+| ready_threshold | >= 400 | 460.614 | mV | det, fast temp=-20, core extracted | met |
+| ready_threshold_mismatch | >= 400 | 460.278 | mV | det, fast temp=-20 sample 8, core extracted | met |
+| powerdown_current | <= 2.0 | 0.974506 | uA | pd, fast, core extracted | met |
+| startup_margin | >= 2.0 | 2.73211 |  | gm, slow temp=85, core extracted | met |
+| startup_margin_mismatch | >= 2.0 | |  | gm | not measured |
+| model_agreement | <= 1.0 | 0.1293 | % | model, fast, core extracted | met |
+| function_typ | >= 2.400, <= 2.4835 | 2.43071 | GHz | wake, typ, core extracted | met |
+| function | >= 400 | 828.013 | mV | wake, fast temp=85, core extracted | met |
+| amplitude_imbalance | <= 5.0 | 1.19111 | % | imb, typ sample 13, core extracted | met (stretch) |
 | logic_bench | <= 0 | 0.0 |  | logic, typ, configured | met |
 | logic_reset | <= 0 | 0.0 |  | reset, typ, configured | met |
-| logic_setup_slack | >= 0 | 1.059 | ns | flow, typ, configured | met |
-| logic_hold_slack | >= 0 | 2.08 | ns | flow, typ, configured | met |
+| logic_setup_slack | >= 0 | 0.803 | ns | flow, typ, configured | met |
+| logic_hold_slack | >= 0 | 2.083 | ns | flow, typ, configured | met |
 | logic_route | <= 0 | 0.0 |  | flow, typ, configured | met |
-| phase_noise_stretch | <= -116 | -115.13 | dBc/Hz | pn, typ, core extracted | missed (stretch) |
-| pushing | <= 100 | 49.3167 | MHz/V | push, typ, core extracted | met (stretch) |
+| phase_noise_stretch | <= -116 | -114.37 | dBc/Hz | pn, typ, core extracted | missed (stretch) |
+| pushing | <= 100 | 58.45 | MHz/V | push, typ, core extracted | met (stretch) |
 | ready_guard_pulse | <= 0 | 0.0 | ns | enpulse, typ, core extracted | met |
-| ready_recover_pulse | <= 1000 | 29.3 | ns | enpulse, fast, core extracted | met |
+| ready_recover_pulse | <= 1000 | 46.02 | ns | enpulse, fast, core extracted | met |
 | ready_guard_pulse_long | <= 0 | 0.0 | ns | enpulse_long, typ, core extracted | met |
-| ready_recover_pulse_long | <= 1000 | 268.26 | ns | enpulse_long, slow, core extracted | met |
+| ready_recover_pulse_long | <= 1000 | 433.9 | ns | enpulse_long, slow, core extracted | met |
 | ready_guard_ramp | <= 0 | 0.0 | ns | ramp, typ, core extracted | met |
 | ready_recover_ramp | <= 1000 | 0.0 | ns | ramp, typ, core extracted | met |
 | dead_tank_ready | <= 0 | 0.0 | ns | deadtank, typ, core extracted | met |
@@ -248,7 +250,8 @@ chapter 3. The changes for 1.2 V sg13_lv devices and their reasons are listed in
 
 ## 12. Open items
 
-Every row of the specification is met in the run of section 4 except the stretch goal of phase noise. The items
+Every row of the specification measured in the run of section 4 is met except the stretch goal of phase noise;
+startup_margin_mismatch was not measured there and met in the gm bench's run after the mend (2.71839 at worst). The items
 that stay open are listed in signoff/pending with their reasons and best figures, and CI prints that list:
 
 - the stretch phase noise of -116 dBc/Hz at typ (-114.37 dBc/Hz);

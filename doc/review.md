@@ -2,8 +2,9 @@
 
 Each hazard found in the reviews of the plan is covered by a run of the project. The table names the run and
 gives its result on the netlists of this release (the core extracted, the other blocks schematics); the cases themselves, their severity and fixes are in
-the design review of the plan (doc folder). Figures come from the whole `signoff run signoff/maize_tank.toml` that `.ci/run` made on a clean
-clone of commit 44c826d on 2026-12-25, with the core extracted and the routed wake logic, unless a make target or another run is named, and each is the worst over the corners and temperature ends
+the design review of the plan (doc folder). The rows R18 to R29 give figures from the whole `signoff run signoff/maize_tank.toml` that
+`.ci/run` made on a clean clone of commit d70f4f4 on 2026-12-25; the rows before them were not read again and keep the figures of the clean-clone run of
+commit 44c826d of the same day, before the settled wake, with the core extracted and the routed wake logic, unless a make target or another run is named, and each is the worst over the corners and temperature ends
 that the row runs at.
 
 | hazard | run that covers it | result |
