@@ -183,9 +183,11 @@ stress: netlists merged
 # Frequency and slow bias nodes from READY to 2.5 us after enable, against
 # a settled reference; about an hour of CPU a corner, the corners side by side
 long-wake: netlists merged
-	@for c in typ slow fast; do \
+	@pids=""; for c in typ slow fast; do \
 	  signoff sim $(CONFIG) long_wake --corner $$c --samples 0 --out $(BUILD)/long-wake/$$c > $(BUILD)/long-wake-$$c.log 2>&1 & \
-	done; wait; for c in typ slow fast; do tail -n 3 $(BUILD)/long-wake-$$c.log; done
+	  pids="$$pids $$!"; \
+	done; status=0; for p in $$pids; do wait $$p || status=1; done; \
+	for c in typ slow fast; do tail -n 3 $(BUILD)/long-wake-$$c.log; done; exit $$status
 
 # Tuning gain from 0.1 to 1.1 V at each corner and temperature end, the
 # transistors with the model fitted on the same run beside them; 700 to 1100 CPU s
