@@ -2,10 +2,12 @@
 * ------------------------------------------------------------------------------
 * VDD and the bench supply ramp from 0 to their corner value over 1 us with EN
 * tied high. The post script checks READY against the buffered amplitude and
-* times its rise from the end of the ramp. The run ends 200 ns after the first
+* times its rise from the end of the ramp. The run ends 60 ns after the first
 * time step at which the ramp is over and READY is high, or at 2200 ns, 1190 ns
 * after the ramp, if READY has not risen by then: from that step on the supply
-* is flat and the oscillator steady, as the wake bench's steady state shows.
+* is flat and the oscillator steady, as the wake bench's steady state shows, and
+* 60 ns holds two periods of the slowest relaxation between the bias flag and
+* the precharge that an enable glitch has shown (16 to 28 ns).
 
 .include $ROOT/benches/whole_rig.inc
 
@@ -23,10 +25,10 @@ option reltol=1e-3
 save v(VDD) v(EN) v(READY) v(OUTP) v(OUTN)
 stop when time > 1010n when v(READY) > 0.6
 tran 20p 2200n 0 20p
-* READY high after the ramp: run on for 200 ns, unless the run already ended
+* READY high after the ramp: run on for 60 ns, unless the run already ended
 let t_now = time[length(time) - 1]
 if t_now < 2.199e-6
-  let t_end = t_now + 200n
+  let t_end = t_now + 60n
   set t_end_s = "$&t_end"
   delete all
   stop when time > $t_end_s
