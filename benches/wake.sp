@@ -2,23 +2,26 @@ wake: whole circuit from power-down, enable up and down
 * ------------------------------------------------------------------------------
 * wake.sp: whole circuit from power-down, enable up and down
 * ------------------------------------------------------------------------------
-* EN rises at 50 ns and falls at 560 ns, 210 ns after READY at the slowest
-* corner; the run ends 10 ns later, once READY has fallen. The steady state is
-* read from 500 to 560 ns: from there to 1000 ns the frequency moves by up to
-* 4 MHz. The tank, divider, loop filter and READY load are the bench fixtures;
-* the IP runs alone on VDD. The divider's first latch output is read over the
-* same span as the tank, 20 of its periods against 40 of the tank's, and only
-* when it swings: a latch that does not divide sits balanced, and its few
-* millivolts of feedthrough cross zero at no useful rate.
+* EN rises at 50 ns, once the hold-off nodes that the reference run starts part
+* way down are back at VDD. The run stops once READY has risen, places EN's fall
+* 24 ns later and resumes until READY has fallen, so the run is as long as the
+* wake at each corner and no longer. The running state is read over the 40
+* periods that start two periods after READY (about 16 ns): frequency, buffered
+* amplitude, supply power and, from its first latch, the divider's output over
+* 20 of its periods. The divider is read only when it swings: a latch that does
+* not divide sits balanced, and its few millivolts of feedthrough cross zero at
+* no useful rate. The tank, divider, loop filter and READY load are the bench
+* fixtures; the IP runs alone on VDD.
 *
 * A second run starts from the operating point with EN high, so every slow node
 * sits at its source, as the tune rig does, and kicks the tank; VCTRL's source
 * is set to the control voltage found at READY, so that the loop filter's own
 * recovery from the varactors' charge is not counted as the oscillator's. Its
-* hold-off nodes start high, so the precharge stays closed, as in a wake, until
-* the amplitude and the gates have settled. Its frequency over the 20 periods
-* after READY is the settled reference of f_err_at_ready_mhz. Each slow bias
-* node at READY (the NMOS pair's gate bias VBF, the tail filter CFN and the
+* hold-off nodes start part way down, so the precharge stays closed, as in a
+* wake, until the amplitude and the gates have settled, and is released in the
+* wake's two steps; the run ends 11 ns after its READY. Its frequency over the
+* 20 periods after READY is the settled reference of f_err_at_ready_mhz. Each
+* slow bias node at READY (the NMOS pair's gate bias VBF, the tail filter CFN and the
 * varactor gates) is read against its source's level in that run (VBN, NBIAS
 * and VB); weighted by the frequency's sensitivity to each, they give
 * f_drift_est_mhz, the drift still to come once the nodes settle through their
@@ -30,65 +33,69 @@ wake: whole circuit from power-down, enable up and down
 * ---- supplies ----
 VDD    VDD    0  {vdd}
 VBENCH VBENCH 0  {vdd}
+.csparam vsup = {vdd}
 
-* ---- enable ----
-VENSRC ENSRC 0  pwl(0 0 50n 0 50.1n {vdd} 560n {vdd} 560.1n 0)
+* ---- enable: its fall is placed once READY has risen ----
+VENSRC ENSRC 0  pwl(0 0 50n 0 50.1n {vdd} 2u {vdd})
 
 * ---- start-up kick, reference run only: 10 fC into the tank ----
 IKICK  TANKN TANKP  pulse(0 0 0.1n 20p 20p 0.18n 1)
 
 * ---- hold-off nodes at the start ----
-* The detector's release node where it sits in power-down anyway; in the
-* reference run it holds AMP_OK off as in a wake. The bias flag's hold-off
-* node a fifth of the way down its ramp, so the reference run keeps the slow
-* precharge closed about 150 ns after AMP_OK, four of its time constants; in
-* the wake run it is back at VDD long before EN rises.
-.ic v(xdut.xdet.rls)={vdd} v(xdut.xcore.xb.tmr)={vdd-0.2}
+* In the reference run the detector's release node starts 0.2 V above its
+* trip, so AMP_OK is held off about 15 ns while the tank starts and the fast
+* precharge path follows its common-mode step, and the bias flag's hold-off node
+* 0.32 V above its trip, so the slow path stays closed about 140 ns after
+* that, four of its time constants, as in a wake. In the wake run both nodes
+* are back at VDD before EN rises; with EN at 10 ns READY came 20 ns early.
+.ic v(xdut.xdet.rls)={vdd/2+0.2} v(xdut.xcore.xb.tmr)={vdd/2+0.32}
 
 .control
 set num_threads=1
-* 10 ps steps read the frequency about 0.4% below 4 ps steps (10 MHz at typ);
-* reltol 1e-3 would read it 0.3% lower again, so it stays at 1e-4
-option method=gear reltol=1e-4
+* reltol 1e-3 reads the frequency 0.2 % (about 5 MHz) below a 1 ps fixed
+* step, against 0.05 % at 1e-4, for half the time points; the reference run
+* reads low alike, so f_err_at_ready_mhz keeps its accuracy. While the tank
+* runs the truncation error holds the step near 5 ps, so the 40 ps limit acts
+* only before it starts (wake bench CPU note).
+option method=gear reltol=1e-3
 save v(VDD) v(EN) v(READY) v(OUTP) v(OUTN) i(VDD) v(xdiv.q1) v(xdiv.q1b) v(xdut.pre)
 save v(xdut.xcore.xb.vbf) v(xdut.xcore.xb.vbn) v(xdut.xcore.xb.cfn) v(xdut.nbias)
 save v(xdut.xcore.vg1) v(xdut.xcore.vg2) v(xdut.xcore.xb.vb) v(VCTRL)
-tran 10p 570n 0 10p
+let half = vsup / 2
+set vsup_s = "$&vsup"
+set half_s = "$&half"
+
+* ---- wake: run to READY, then place EN's fall ----
+stop when v(ready) > $half_s
+tran 10p 1.5u 0 40p
+let t_stop = time[length(time) - 1]
+if t_stop < 1.49u
+  let t_off = t_stop + 24n
+  let t_off_end = t_off + 0.1n
+  let t_end = t_off + 6n
+  set t_off_s = "$&t_off"
+  set t_off_end_s = "$&t_off_end"
+  set t_end_s = "$&t_end"
+  alter @VENSRC[pwl] = [ 0 0 50n 0 50.1n $vsup_s $t_off_s $vsup_s $t_off_end_s 0 1.5u 0 ]
+  delete all
+  stop when time > $t_end_s
+  resume
+else
+  echo "wake: READY never rose in 1.5 us"
+end
 
 let vd   = v(outp) - v(outn)
 let vdiv = v(xdiv.q1) - v(xdiv.q1b)
-meas tran vsup avg v(vdd) from=0 to=10n
-let half = vsup / 2
-set vsup_ref = $&vsup
 
 * edges: a measure that finds no event keeps -1
 let t_en_up    = -1
 let t_rdy_up   = -1
 let t_en_down  = -1
 let t_rdy_down = -1
-let t_z1       = -1
-let t_z41      = -1
-let t_d1       = -1
-let t_d21      = -1
 meas tran t_en_up    when v(en)=half    rise=1
 meas tran t_rdy_up   when v(ready)=half rise=1
 meas tran t_en_down  when v(en)=half    fall=1
 meas tran t_rdy_down when v(ready)=half fall=1
-
-* steady state, 500 to 560 ns
-meas tran t_z1   when vd=0   rise=1  from=500n
-meas tran t_z41  when vd=0   rise=41 from=500n
-meas tran t_d1   when vdiv=0 rise=1  from=500n
-meas tran t_d21  when vdiv=0 rise=21 from=500n
-meas tran vd_max max vd from=500n to=559n
-meas tran vd_min min vd from=500n to=559n
-meas tran vdiv_max max vdiv from=500n to=559n
-meas tran vdiv_min min vdiv from=500n to=559n
-let p_vdd = -v(vdd) * i(VDD)
-meas tran p_avg  avg p_vdd from=500n to=559n
-let amp_mv = (vd_max - vd_min) / 2 * 1e3
-let div_amp_mv = (vdiv_max - vdiv_min) / 2 * 1e3
-let p_mw   = p_avg * 1e3
 
 if t_rdy_up > 0
   if t_en_up > 0
@@ -114,70 +121,81 @@ if t_rdy_down > 0
 else
   echo "wake: READY never fell, no release figure"
 end
-if t_z41 > 0
-  let f_ghz = 40 / (t_z41 - t_z1) * 1e-9
-  echo "f_ghz = $&f_ghz"
-else
-  echo "wake: fewer than 41 periods from 500 ns, no frequency"
-end
-echo "amp_mv = $&amp_mv"
-echo "p_mw = $&p_mw"
+
+* ---- running state after READY ----
+* 40 periods from the second rising crossing after READY, all before EN falls
+let t_r1  = -1
+let t_r21 = -1
+let t_r41 = -1
+let t_d1  = -1
+let t_d21 = -1
 if t_rdy_up > 0
-  if t_z41 > 0
-    * frequency in the first 20 periods after ready
-    let t_r1  = -1
-    let t_r21 = -1
-    meas tran t_r1   when vd=0 rise=2  from=t_rdy_up
-    meas tran t_r21  when vd=0 rise=22 from=t_rdy_up
-    if t_r21 > 0
-      let f_ready_ghz = 20 / (t_r21 - t_r1) * 1e-9
-      let f_ready_steady_mhz = (f_ready_ghz - f_ghz) * 1e3
-      echo "f_ready_ghz = $&f_ready_ghz"
-      echo "f_ready_steady_mhz = $&f_ready_steady_mhz"
+  meas tran t_r1  when vd=0 rise=2  from=t_rdy_up
+  meas tran t_r21 when vd=0 rise=22 from=t_rdy_up
+  meas tran t_r41 when vd=0 rise=42 from=t_rdy_up
+end
+if t_r41 > 0
+  if t_r41 < t_en_down
+    meas tran t_d1  when vdiv=0 rise=1  from=t_r1
+    meas tran t_d21 when vdiv=0 rise=21 from=t_r1
+    meas tran vd_max max vd from=t_r1 to=t_r41
+    meas tran vd_min min vd from=t_r1 to=t_r41
+    meas tran vdiv_max max vdiv from=t_r1 to=t_r41
+    meas tran vdiv_min min vdiv from=t_r1 to=t_r41
+    let p_vdd = -v(vdd) * i(VDD)
+    meas tran p_avg avg p_vdd from=t_r1 to=t_r41
+    let amp_mv = (vd_max - vd_min) / 2 * 1e3
+    let div_amp_mv = (vdiv_max - vdiv_min) / 2 * 1e3
+    let p_mw = p_avg * 1e3
+    let f_ghz = 40 / (t_r41 - t_r1) * 1e-9
+    let f_ready_ghz = 20 / (t_r21 - t_r1) * 1e-9
+    echo "f_ghz = $&f_ghz"
+    echo "amp_mv = $&amp_mv"
+    echo "p_mw = $&p_mw"
+    echo "f_ready_ghz = $&f_ready_ghz"
+
+    * divider output, half the tank's frequency when it divides; it swings
+    * 0.43 to 0.56 V peak differential at every corner, so below 100 mV it is
+    * not dividing
+    echo "div_amp_mv = $&div_amp_mv"
+    if div_amp_mv < 100
+      echo "wake: divider output below 100 mV peak, not dividing, no divider figure"
+    else
+      if t_d21 > 0
+        let f_div_ghz = 20 / (t_d21 - t_d1) * 1e-9
+        echo "f_div_ghz = $&f_div_ghz"
+      else
+        echo "wake: divider output below 21 periods after READY, no divider figure"
+      end
     end
+  else
+    echo "wake: EN fell within 40 periods of READY, no running state"
   end
+else
+  echo "wake: fewer than 42 periods after READY, no running state"
 end
 
 * ---- slow nodes and control at READY ----
 * Means over the 20 periods after READY, held for the reference run below
 set f_ready = -1
-if t_rdy_up > 0
-  if t_z41 > 0
-    if t_r21 > 0
-      let vg = (v(xdut.xcore.vg1) + v(xdut.xcore.vg2)) / 2
-      meas tran vbf_mean   avg v(xdut.xcore.xb.vbf) from=t_r1 to=t_r21
-      meas tran cfn_mean   avg v(xdut.xcore.xb.cfn) from=t_r1 to=t_r21
-      meas tran vg_mean    avg vg                   from=t_r1 to=t_r21
-      meas tran vctrl_mean avg v(vctrl)             from=t_r1 to=t_r21
-      set vbf_ready   = $&vbf_mean
-      set cfn_ready   = $&cfn_mean
-      set vg_ready    = $&vg_mean
-      set vctrl_ready = $&vctrl_mean
-      let f_ready_now = 20 / (t_r21 - t_r1) * 1e-9
-      set f_ready = $&f_ready_now
-      let vctrl_ready_mv = (vctrl_mean - 0.6) * 1e3
-      echo "vctrl_ready_offset_mv = $&vctrl_ready_mv"
-    end
-  end
-end
-
-* divider output, half the tank's frequency when it divides; it swings 0.43 to
-* 0.56 V peak differential at every corner, so below 100 mV it is not dividing
-echo "div_amp_mv = $&div_amp_mv"
-if div_amp_mv < 100
-  echo "wake: divider output below 100 mV peak, not dividing, no divider figure"
-else
-  if t_d21 > 0
-    let f_div_ghz = 20 / (t_d21 - t_d1) * 1e-9
-    echo "f_div_ghz = $&f_div_ghz"
-  else
-    echo "wake: divider output below 21 periods from 500 ns, no divider figure"
-  end
+if t_r21 > 0
+  let vg = (v(xdut.xcore.vg1) + v(xdut.xcore.vg2)) / 2
+  meas tran vbf_mean   avg v(xdut.xcore.xb.vbf) from=t_r1 to=t_r21
+  meas tran cfn_mean   avg v(xdut.xcore.xb.cfn) from=t_r1 to=t_r21
+  meas tran vg_mean    avg vg                   from=t_r1 to=t_r21
+  meas tran vctrl_mean avg v(vctrl)             from=t_r1 to=t_r21
+  set vbf_ready   = $&vbf_mean
+  set cfn_ready   = $&cfn_mean
+  set vg_ready    = $&vg_mean
+  set vctrl_ready = $&vctrl_mean
+  let f_ready_now = 20 / (t_r21 - t_r1) * 1e-9
+  set f_ready = $&f_ready_now
+  let vctrl_ready_mv = (vctrl_mean - 0.6) * 1e3
+  echo "vctrl_ready_offset_mv = $&vctrl_ready_mv"
 end
 
 * ---- waveform for the datasheet's wake plot (make plots) ----
-* on the 10 ps grid, a third of the simulator's own points
-linearize v(en) v(ready) vd v(xdut.pre)
+* the simulator's own points: linearize would pad the stopped run with zeros
 set wr_singlescale
 set wr_vecnames
 wrdata wake_wave.txt v(en) v(ready) vd v(xdut.pre)
@@ -186,14 +204,24 @@ wrdata wake_wave.txt v(en) v(ready) vd v(xdut.pre)
 * At the control voltage found at READY, so the loop filter's own recovery
 * from the varactors' charge is not counted as drift
 destroy all
-alter @VENSRC[pwl] = [ 0 $vsup_ref 1e-6 $vsup_ref ]
+alter @VENSRC[pwl] = [ 0 $vsup_s 1e-6 $vsup_s ]
 alter @IKICK[pulse] = [ 0 50u 0.1n 20p 20p 0.18n 1 ]
 if $f_ready > 0
   alter VTUNE dc = $vctrl_ready
 end
-tran 10p 300n 0 10p
+delete all
+stop when v(ready) > $half_s
+tran 10p 400n 0 40p
+let t_stop = time[length(time) - 1]
+if t_stop < 399n
+  let t_end = t_stop + 11n
+  set t_end_s = "$&t_end"
+  delete all
+  stop when time > $t_end_s
+  resume
+end
 let vd = v(outp) - v(outn)
-let half = $vsup_ref / 2
+let half = $half_s
 let t_ref_up = -1
 let t_q1     = -1
 let t_q21    = -1

@@ -28,3 +28,8 @@ In the clean-clone CI run of commit d70f4f4 at typ (tt, 1.2 V, 27 C, extracted c
 The wake bench's steady frequency is 0.55 MHz (0.02 %) under the tune rig's, inside the tune rig's stated 0.15 %
 step error and the wake bench's 0.4 % at 10 ps. The frequency at READY is 0.98 MHz under the settled reference
 (f_err_at_ready_mhz -0.98); over the seven wake runs of that CI run it is -0.71 to -1.38 MHz.
+
+Both benches have since changed their numerics (wake-bench CPU and tune-point CPU notes): the wake bench reads at
+reltol 1e-3, about 0.23 % under a 1 ps step, and the tune rig on fixed 8 ps trapezoidal steps, about 0.11 % under
+it, so at the same state the wake bench now reads about 3 MHz under the tune rig by the numerics alone. The two
+were not compared again in one run.
