@@ -12,3 +12,6 @@ its trip with no oscillation, and mismatch of the followers, RT and the threshol
 `signoff sim signoff/maize_tank.toml deadtank --corner typ` it read 136.6 mV nominal and 129.7 to 145.9 mV over
 the six samples; at slow, 128.5 mV nominal and 122.3 to 135.3 mV. The mismatch samples now run at every corner,
 since the detector's bias settles slowest at the slow corner.
+
+The window has since moved: it starts at the detector's release as the bench finds it in each run, 66 to 89 ns
+after EN, where the closest approach lies at typ and fast (deadtank-margin-window note).
