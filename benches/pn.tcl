@@ -4,6 +4,9 @@
 # An estimate, not a periodic noise analysis: ngspice devices are silent in
 # transient, so the impulse sensitivity function (ISF) is measured with charge
 # impulses and combined with .noise of each device at its sampled bias.
+# Every transient starts from the operating point in the running state with
+# its slow nodes preset and a kick to the running amplitude (no precharge
+# phase), so runs of a few nanoseconds read a settled oscillator.
 
 set pn_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $pn_root scripts measure.tcl]
@@ -13,26 +16,43 @@ namespace eval pn {
     variable root $::pn_root
 
     # ---- settings ----
+    # vctrl_start: the first two tuning points, either side of the tuned
+    # control at every corner (0.54 to 0.59 V).
+    # jump_guess: how far each slow group's cycle mean rises above its charge's
+    # operating-point level once the tank swings (typ; the varactor gates' rise
+    # is 105 mV at slow and 7 mV at fast); each tuning point measures it again. t_read: start of every reading, the kick's own
+    # transient past; t_train: the first impulse or step follows the first
+    # rising crossing after it (the state is preset, the reference shares the
+    # amplitude's last 0.3 %). spacing: cycles between impulses; skip: cycles
+    # after an impulse before its window is read. step_from, step_to: cycles
+    # after a charge step over which its gain is read, once the stepped node
+    # has shared its charge (TG with CF takes about 6 ns at slow).
     variable settings [dict create \
         target           2.44e9 \
         tolerance        2e6 \
         offset           1e6 \
         vctrl_low        0.1 \
         vctrl_high       1.1 \
+        vctrl_start      {0.50 0.65} \
         searches         6 \
+        jump_guess       {rb 0.055 rg 0.048 tail 0.0 vctrl 0.0} \
+        preset_tolerance 3e-3 \
+        amplitude_guess  1.0 \
         phases           16 \
-        jobs             4 \
-        t_precharge      30e-9 \
-        t_settled        40e-9 \
-        window           5e-9 \
-        periods_after    24 \
+        jobs             2 \
+        t_kick           0.1e-9 \
+        t_read           2.0e-9 \
+        t_train          1.2e-9 \
+        t_tune           4.0e-9 \
         step             2e-12 \
         max_step         4e-12 \
         charge_share     0.01 \
         impulse_width    40e-12 \
         impulse_points   16 \
-        settle_cycles    10 \
-        measure_cycles   4 \
+        spacing          4 \
+        skip             1.0 \
+        step_from        8 \
+        step_to          14 \
         step_charge      {rb 100e-15 rg 20e-15 tail 100e-15 vctrl 1000e-15} \
         running_state    {pre 0 pre_b 1 bias_en 1 bias_en_b 0 bias_ok 1} \
         fixtures         spice/fixtures.spice \
@@ -175,7 +195,7 @@ proc pn::node_gamma {isf node k} {
 # Charge pulses: sin^2 shape of width impulse_width centred on each of
 # centers. The pulse is smooth and spans several time steps, which delivers
 # its charge whatever the step.
-proc pn::pwl_source {name net centers charge} {
+proc pn::pwl_source {name net centers charge {from 0}} {
     set width [setting impulse_width]
     set points [setting impulse_points]
     set height [expr {2.0 * $charge / $width}]
@@ -189,19 +209,21 @@ proc pn::pwl_source {name net centers charge} {
                 [format %.6e [expr {$height * sin($pi * $share) ** 2}]]
         }
     }
-    return [format "%-12s 0 %-14s pwl(%s)" $name $net [join $pairs]]
+    return [format "%-12s %s %-14s pwl(%s)" $name $from $net [join $pairs]]
 }
 
 # Bench circuit: core, buffer, tank inductor, divider load, loop filter and
 # reference, the IP's wake logic driving PRE, PRE_B, BIAS_EN and BIAS_EN_B
-# from EN and a bench AMP_OK. injections: list of {name net centers charge};
-# every run has the same sources, so runs are alike up to their first pulse.
-proc pn::bench_circuit {context vctrl injections} {
+# from EN and AMP_OK, both high from the operating point on (the running
+# state). presets: dict of net and level for .ic, which holds each net during
+# the operating point and frees it at time zero. kick: differential charge
+# into the tank at t_kick, 0 for none. injections: list of {name net centers
+# charge}; every run has the same sources, so runs are alike up to their first
+# pulse.
+proc pn::bench_circuit {context vctrl injections {presets {}} {kick 0.0}} {
     set header [dict get $context header]
     set netlist [dict get $context netlist]
     set fixtures [dict get $context fixtures]
-    set vdd [dict get $context vdd]
-    set t_pre [setting t_precharge]
     set lines [list "* pn bench circuit" \
         ".include \"$header\"" \
         ".include \"$netlist\"" \
@@ -215,27 +237,32 @@ proc pn::bench_circuit {context vctrl injections} {
         "VCTL     vsrc     0  $vctrl" \
         "xlf      vctrl    vsrc    loop_filter" \
         "" \
-        "* ---- EN high from the start; AMP_OK, for the detector, rises at [expr {$t_pre * 1e9}] ns ----" \
+        "* ---- EN and AMP_OK high from the operating point on ----" \
         "VEN      en_in    0  \{vdd\}" \
         "xen      en_in    en  vbench 0 en_drv" \
-        [format "VAMP     amp_in   0  pwl(0 0 %.6e 0 %.6e \{vdd\})" $t_pre [expr {$t_pre + 50e-12}]] \
+        "VAMP     amp_in   0  \{vdd\}" \
         "xamp     amp_ok   amp_in  vbench 0 sg13g2_buf_2" \
         "" \
-        "* ---- wake logic of the IP: PRE falls as AMP_OK rises, once BIAS_OK is high ----" \
+        "* ---- wake logic of the IP: PRE low, BIAS_EN high once BIAS_OK is high ----" \
         "xctl     vdd 0 en amp_ok bias_ok ready pre pre_b bias_en bias_en_b det_en det_en_b wake_ctrl" \
         "" \
         "* ---- core, buffer, tank inductor, divider ----" \
         "xcore    vdd 0 tankp tankn vctrl iref nbias bias_en bias_en_b pre pre_b bias_ok amp_ok vco_osc" \
         "xbuf     vdd 0 tankp tankn outp outn nbias bias_en bias_en_b vco_buf" \
         "xtank    tankp tankn tank_l" \
-        "xdiv     outp outn vbench 0 div_load" \
-        "" \
-        "* ---- start-up kick, 10 fC ----" \
-        "IKICK    tankn tankp pulse(0 50u 0.1n 20p 20p 0.18n 1)" \
-        "" \
-        "* ---- charge injections (zero outside their own run) ----"]
+        "xdiv     outp outn vbench 0 div_load"]
+    if {$kick != 0.0} {
+        set center [expr {[setting t_kick] + 0.5 * [setting impulse_width]}]
+        lappend lines "" [format "* ---- kick to the running amplitude, %.3f pC ----" [expr {$kick * 1e12}]] \
+            [pwl_source IKICK tankp $center $kick tankn]
+    }
+    lappend lines "" "* ---- charge injections (zero outside their own run) ----"
     foreach injection $injections {
         lappend lines [pwl_source {*}$injection]
+    }
+    if {[dict size $presets] > 0} {
+        lappend lines "" "* ---- slow nodes preset so that their cycle means start at their running levels ----" \
+            ".ic [join [lmap {net level} $presets {format "v(%s)=%.6f" $net $level}]]"
     }
     lappend lines ".end"
     return [join $lines \n]\n
@@ -307,11 +334,227 @@ proc pn::log_clean {path} {
 }
 
 # ==============================================================================
-# Tuning: one transient a point from power-up
+# Operating point and presets
 # ==============================================================================
 
+# Nets preset in every transient: each slow group's nets, and the far end of
+# every resistor that feeds them (a force on a gate alone would pull its bias
+# node along through the resistor during the operating point).
+proc pn::preset_nets {context} {
+    set nets {}
+    dict for {group list} [dict get $context preset_groups] { foreach net $list { lappend nets $net } }
+    foreach net [dict get $context holds] { if {$net ni $nets} { lappend nets $net } }
+    return $nets
+}
+
+# Running level of a preset net at VCTRL's source v: its operating-point
+# level, moved with the source for the nets on the loop filter (follows).
+proc pn::target {context net v} {
+    set level [dict get $context targets $net]
+    if {$net in [dict get $context follows]} {
+        set level [expr {$level + $v - [dict get $context vctrl_op]}]
+    }
+    return $level
+}
+
+# Operating point in the running state: the level of every preset net and of
+# the wake logic's outputs, printed as 'op_level NET VALUE'.
+proc pn::op_deck {context folder} {
+    file mkdir $folder
+    set circuit [file join $folder circuit.sp]
+    write_file $circuit [bench_circuit $context [dict get $context vctrl_op] {}]
+    set nets [concat [preset_nets $context] [dict keys [setting running_state]]]
+    set lines [list "* pn operating point in the running state" ".control" "set num_threads=1" \
+        "source $circuit" "op"]
+    foreach net $nets { lappend lines "echo \"op_level $net \$&v($net)\"" }
+    lappend lines "quit" ".endc" ".end"
+    write_file [file join $folder run.sp] [join $lines \n]\n
+    return [list $folder run.sp]
+}
+
+# Levels from an op deck's log; a net missing or not a number fails
+proc pn::op_levels {path nets} {
+    if {![file exists $path]} { error "$path is missing" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set levels [dict create]
+    foreach {line net value} [regexp -all -inline -line {^op_level (\S+) (\S+)\s*$} $text] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "$path: bad level '$value' of $net"
+        }
+        dict set levels $net $value
+    }
+    foreach net $nets {
+        if {![dict exists $levels $net]} { error "$path: no operating-point level of $net" }
+    }
+    return $levels
+}
+
+# Presets: each slow net below its running level by its group's jump (the
+# rise of its cycle mean once the tank swings), each held net at its level.
+proc pn::presets {context jumps v} {
+    set result [dict create]
+    dict for {group nets} [dict get $context preset_groups] {
+        foreach net $nets {
+            dict set result $net [expr {[target $context $net $v] - [dict get $jumps $net]}]
+        }
+    }
+    foreach net [dict get $context holds] {
+        if {![dict exists $result $net]} { dict set result $net [target $context $net $v] }
+    }
+    return $result
+}
+
+proc pn::jump_guess {context} {
+    set jumps [dict create]
+    dict for {group nets} [dict get $context preset_groups] {
+        set guess [expr {[dict exists [setting jump_guess] $group] ? [dict get [setting jump_guess] $group] : 0.0}]
+        foreach net $nets { dict set jumps $net $guess }
+    }
+    return $jumps
+}
+
+# Kick charge for an amplitude: the tank's differential capacitance at the
+# target frequency times the amplitude.
+proc pn::kick_charge {context amplitude} {
+    set omega [expr {2 * acos(-1) * [setting target]}]
+    return [expr {$amplitude / ($omega * $omega * [dict get $context inductance])}]
+}
+
+# ==============================================================================
+# Tuning: short kicked transients
+# ==============================================================================
+
+proc pn::tune_point {context vctrl jumps amplitude label} {
+    set folder [file join [dict get $context dir] tune_$label]
+    file mkdir $folder
+    set circuit [file join $folder circuit.sp]
+    write_file $circuit [bench_circuit $context $vctrl [blank_injections $context] \
+        [presets $context $jumps $vctrl] [kick_charge $context $amplitude]]
+    set vectors [join [lmap net [preset_nets $context] {format "v(%s)" $net}]]
+    write_file [file join $folder run.sp] [join [list \
+        "* pn tuning point VCTRL = $vctrl V" \
+        ".control" \
+        "set num_threads=1" \
+        "source $circuit" \
+        "save v(tankp) v(tankn) $vectors" \
+        [format "tran %.3e %.6e 0 %.3e" [setting step] [setting t_tune] [setting max_step]] \
+        "let vd = v(tankp) - v(tankn)" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata [file join $folder tune.txt] vd $vectors" \
+        "quit" \
+        ".endc" \
+        ".end"] \n]\n
+    return [list $folder run.sp]
+}
+
+# Frequency, amplitude and each preset net's offset from its running level,
+# over whole cycles from t_read to the end. The control that the varactors
+# see is corrected for the offsets: u = VCTRL's source - mean offset of the rb
+# nets + offset of VCTRL (the MOS varactor responds to gate less VCTRL).
+proc pn::tune_result {context folder vctrl jumps} {
+    set table [measure::read_table [file join $folder tune.txt]]
+    set time [measure::column $table time]
+    set vd [measure::column $table vd]
+    set edges [measure::crossings $time $vd [setting t_read] [lindex $time end]]
+    if {[llength $edges] < 4} { error "$folder: fewer than four rising crossings to read" }
+    set from [lindex $edges 0]
+    set to [lindex $edges end]
+    set f [expr {([llength $edges] - 1) / ($to - $from)}]
+    set amplitude [measure::amplitude $time $vd $from $to]
+    set offsets [dict create]
+    set measured [dict create]
+    dict for {group nets} [dict get $context preset_groups] {
+        foreach net $nets {
+            set mean [measure::span_mean $time [measure::column $table v($net)] $from $to]
+            set level [target $context $net $vctrl]
+            dict set offsets $net [expr {$mean - $level}]
+            # the jump this run shows: its mean less its preset
+            dict set measured $net [expr {$mean - ($level - [dict get $jumps $net])}]
+        }
+    }
+    set groups [dict get $context preset_groups]
+    set shift [measure::mean [lmap net [dict get $groups rb] {dict get $offsets $net}]]
+    if {[dict exists $groups vctrl]} {
+        set shift [expr {$shift - [measure::mean [lmap net [dict get $groups vctrl] {dict get $offsets $net}]]}]
+    }
+    set start [lindex [measure::crossings $time $vd [setting t_train] [lindex $time end]] 0]
+    return [dict create v $vctrl u [expr {$vctrl - $shift}] f $f amplitude $amplitude \
+        offsets $offsets jumps $measured folder $folder first $start]
+}
+
+proc pn::worst_offset {point} {
+    return [tcl::mathfunc::max {*}[lmap {net value} [dict get $point offsets] {expr {abs($value)}}]]
+}
+
+# Linear interpolation of two points' jumps at v, clamped to their range
+proc pn::blend_jumps {a b v} {
+    set va [dict get $a v]
+    set vb [dict get $b v]
+    set w [expr {$va == $vb ? 0.5 : max(0.0, min(1.0, ($v - $va) / ($vb - $va)))}]
+    set result [dict create]
+    dict for {net ja} [dict get $a jumps] {
+        dict set result $net [expr {(1 - $w) * $ja + $w * [dict get $b jumps $net]}]
+    }
+    return $result
+}
+
+# Secant on the corrected control u from the two points nearest the target,
+# each new point preset with the jumps read at the points beside it. A point
+# is tuned when its frequency is within tolerance and every preset net sits
+# within preset_tolerance of its running level. Limited by count.
+proc pn::tune {context} {
+    set target [setting target]
+    lassign [setting vctrl_start] v1 v2
+    set guess [jump_guess $context]
+    set amplitude [setting amplitude_guess]
+    run_all [list [tune_point $context $v1 $guess $amplitude a] [tune_point $context $v2 $guess $amplitude b]]
+    set points [list [tune_result $context [file join [dict get $context dir] tune_a] $v1 $guess] \
+                     [tune_result $context [file join [dict get $context dir] tune_b] $v2 $guess]]
+    foreach point $points { note [tune_text $point] }
+    set tuned {}
+    set i 0
+    while 1 {
+        set ranked [lsort -real -index 0 [lmap p $points {list [expr {abs([dict get $p f] - $target)}] $p}]]
+        set a [lindex $ranked 0 1]
+        set b [lindex $ranked 1 1]
+        if {abs([dict get $a f] - $target) <= [setting tolerance] && [worst_offset $a] <= [setting preset_tolerance]} {
+            set tuned $a
+            break
+        }
+        if {$i >= [setting searches]} break
+        set ua [dict get $a u]
+        set ub [dict get $b u]
+        set fa [dict get $a f]
+        set fb [dict get $b f]
+        if {$fa == $fb || $ua == $ub} { error "tuning points at $ua and $ub V give no slope" }
+        set v [expr {$ua + ($target - $fa) * ($ub - $ua) / ($fb - $fa)}]
+        set v [expr {min([setting vctrl_high], max([setting vctrl_low], $v))}]
+        set jumps [blend_jumps $a $b $v]
+        run_all [list [tune_point $context $v $jumps [dict get $a amplitude] search$i]]
+        set point [tune_result $context [file join [dict get $context dir] tune_search$i] $v $jumps]
+        note [tune_text $point]
+        lappend points $point
+        incr i
+    }
+    if {$tuned eq {}} {
+        set tuned [lindex [lsort -real -index 0 [lmap p $points {list [expr {abs([dict get $p f] - $target)}] $p}]] 0 1]
+        note [format "NOT TUNED: closest %.4f GHz at VCTRL %.4f V; the estimate is given there" \
+            [expr {[dict get $tuned f] / 1e9}] [dict get $tuned v]]
+    }
+    return $tuned
+}
+
+proc pn::tune_text {point} {
+    return [format "tuning point %.4f V: %.5f GHz, %.1f mV, worst preset offset %.2f mV (%s)" \
+        [dict get $point v] [expr {[dict get $point f] / 1e9}] [expr {[dict get $point amplitude] * 1e3}] \
+        [expr {[worst_offset $point] * 1e3}] [file tail [dict get $point folder]]]
+}
+
 proc pn::blank_injections {context} {
-    set center [expr {[setting t_settled] + 1e-9}]
+    set center [expr {[setting t_read] + 1e-9}]
     set result {}
     foreach {name net} [dict get $context injection_nets] {
         lappend result [list $name $net $center 0.0]
@@ -319,121 +562,19 @@ proc pn::blank_injections {context} {
     return $result
 }
 
-# Saved vectors: tank, every sampled node, every slow node
-proc pn::saved_nets {context} {
-    set nets {tankp tankn}
-    foreach net [dict get $context sampled_nets] {
-        if {$net ne "0" && $net ni $nets} { lappend nets $net }
-    }
-    return $nets
-}
-
-proc pn::tune_point {context vctrl label} {
-    set folder [file join [dict get $context dir] tune_$label]
-    file mkdir $folder
-    set circuit [file join $folder circuit.sp]
-    write_file $circuit [bench_circuit $context $vctrl [blank_injections $context]]
-    write_file [file join $folder run.sp] [join [list \
-        "* pn tuning point VCTRL = $vctrl V" \
-        ".control" \
-        "set num_threads=1" \
-        "source $circuit" \
-        "save v(tankp) v(tankn) v(pre) v(pre_b)" \
-        [format "tran %.3e %.6e 0 %.3e" [setting step] [setting t_settled] [setting max_step]] \
-        "let vd = v(tankp) - v(tankn)" \
-        "let pre_d = v(pre_b) - v(pre)" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "wrdata [file join $folder tune.txt] vd pre_d" \
-        "quit" \
-        ".endc" \
-        ".end"] \n]\n
-    return [list $folder run.sp]
-}
-
-proc pn::tune_result {folder} {
-    set table [measure::read_table [file join $folder tune.txt]]
-    set time [measure::column $table time]
-    set vd [measure::column $table vd]
-    set to [lindex $time end]
-    set from [expr {$to - [setting window]}]
-    # the wake logic releases PRE once, after AMP_OK rises and before the reading
-    set released [measure::crossings $time [measure::column $table pre_d]]
-    if {[llength $released] != 1 || [lindex $released 0] < [setting t_precharge] || [lindex $released 0] > $from} {
-        error "$folder: PRE not released once through the wake logic between [setting t_precharge] and $from s (PRE_B over PRE at: $released)"
-    }
-    set f [measure::frequency $time $vd $from $to]
-    set amplitude [measure::amplitude $time $vd $from $to]
-    return [dict create f $f amplitude $amplitude folder $folder]
-}
-
-# Bracket the target with the ends of the control range, then false position
-# (Illinois) limited by count. Returns the run closest to the target.
-proc pn::tune {context} {
-    set target [setting target]
-    set low [setting vctrl_low]
-    set high [setting vctrl_high]
-    run_all [list [tune_point $context $low low] [tune_point $context $high high]]
-    set a [dict merge [tune_result [file join [dict get $context dir] tune_low]] [dict create v $low]]
-    set b [dict merge [tune_result [file join [dict get $context dir] tune_high]] [dict create v $high]]
-    set points [list $a $b]
-    note [format "tuning ends: %.4f GHz at %.2f V, %.4f GHz at %.2f V" \
-        [expr {[dict get $a f] / 1e9}] $low [expr {[dict get $b f] / 1e9}] $high]
-
-    set fa [expr {[dict get $a f] - $target}]
-    set fb [expr {[dict get $b f] - $target}]
-    set tuned 0
-    if {$fa * $fb <= 0} {
-        set side 0
-        for {set i 0} {$i < [setting searches]} {incr i} {
-            set va [dict get $a v]
-            set vb [dict get $b v]
-            set v [expr {$vb - $fb * ($vb - $va) / ($fb - $fa)}]
-            run_all [list [tune_point $context $v search$i]]
-            set c [dict merge [tune_result [file join [dict get $context dir] tune_search$i]] [dict create v $v]]
-            lappend points $c
-            set fc [expr {[dict get $c f] - $target}]
-            note [format "search %d: %.5f GHz at %.4f V" $i [expr {[dict get $c f] / 1e9}] $v]
-            if {abs($fc) <= [setting tolerance]} { set tuned 1; break }
-            if {$fc * $fb < 0} {
-                set a $b
-                set fa $fb
-                if {$side == -1} { set fb [expr {$fb / 2.0}] }
-                set side -1
-            } else {
-                set fa [expr {$fa / 2.0}]
-                if {$side == 1} { set fa [expr {$fa / 2.0}] }
-                set side 1
-            }
-            set b $c
-            set fb $fc
-        }
-    }
-    set best [lindex [lsort -real -index 1 [lmap point $points {
-        list $point [expr {abs([dict get $point f] - $target)}]
-    }]] 0 0]
-    if {abs([dict get $best f] - $target) > [setting tolerance]} {
-        note [format "NOT TUNED: closest %.4f GHz at VCTRL %.3f V; the estimate is given there" \
-            [expr {[dict get $best f] / 1e9}] [dict get $best v]]
-    }
-    set f_values [lmap point $points {dict get $point f}]
-    dict set best f_min [tcl::mathfunc::min {*}$f_values]
-    dict set best f_max [tcl::mathfunc::max {*}$f_values]
-    return $best
-}
-
 # ==============================================================================
-# Runs from power-up
+# Runs from the kicked operating point
 # ==============================================================================
 
 # The kit's RF MOS model keeps non-quasi-static state that ngspice's snapshot
-# does not restore (a resumed run stops with a time step too small), so every
-# run starts from power-up; runs are alike up to their first charge pulse.
+# does not restore, so every run starts from its own operating point; runs
+# are alike up to their first charge pulse.
 proc pn::full_run {context label injections outputs t_end} {
     set folder [file join [dict get $context dir] $label]
     file mkdir $folder
     set circuit [file join $folder circuit.sp]
-    write_file $circuit [bench_circuit $context [dict get $context vctrl] $injections]
+    write_file $circuit [bench_circuit $context [dict get $context vctrl] $injections \
+        [dict get $context presets] [dict get $context kick]]
     set vectors [join [lmap net $outputs {format "v(%s)" $net}]]
     write_file [file join $folder run.sp] [join [list \
         "* pn run $label" \
@@ -450,6 +591,246 @@ proc pn::full_run {context label injections outputs t_end} {
         ".endc" \
         ".end"] \n]\n
     return [list $folder run.sp]
+}
+
+# Saved vectors: tank, every sampled node, every slow node
+proc pn::saved_nets {context} {
+    set nets {tankp tankn}
+    foreach net [dict get $context sampled_nets] {
+        if {$net ne "0" && $net ni $nets} { lappend nets $net }
+    }
+    return $nets
+}
+
+# The injections with the sources matching pattern charged, the rest zero
+proc pn::charged {injections pattern charge} {
+    return [lmap item $injections {
+        lassign $item name net centers zero
+        list $name $net $centers [expr {[string match $pattern $name] ? $charge : 0.0}]
+    }]
+}
+
+# Phase (cycles) of time t after the last rising crossing before it
+proc pn::impulse_phase {edges t period} {
+    set last {}
+    foreach edge $edges { if {$edge <= $t} { set last $edge } else break }
+    if {$last eq {}} { error "no rising crossing of the reference before $t" }
+    return [expr {($t - $last) / $period}]
+}
+
+# Relaxation time of a step's offset: a log-linear fit of the cycle means of
+# the stepped nets against the reference, from the window's start to its end.
+# An offset that does not shrink within the window reads as 0 (no relaxation
+# to weigh); one that changes sign is an error.
+proc pn::step_decay {reference table nets from to} {
+    set time_r [measure::column $reference time]
+    set time [measure::column $table time]
+    set edges_r [measure::crossings $time_r [measure::column $reference vd] $from $to]
+    set edges [measure::crossings $time [measure::column $table vd] [expr {$from - 1e-10}] [expr {$to + 1e-10}]]
+    set points {}
+    foreach a [lrange $edges_r 0 end-1] b [lrange $edges_r 1 end] {
+        set index [nearest $edges $a]
+        if {$index + 1 >= [llength $edges]} break
+        set xa [lindex $edges $index]
+        set xb [lindex $edges [expr {$index + 1}]]
+        set offset 0.0
+        foreach net $nets {
+            set offset [expr {$offset + [measure::span_mean $time [measure::column $table v($net)] $xa $xb]
+                - [measure::span_mean $time_r [measure::column $reference v($net)] $a $b]}]
+        }
+        lappend points [list $a $offset]
+    }
+    if {[llength $points] < 3} { error "fewer than three cycles to read a relaxation between $from and $to" }
+    set sign [expr {[lindex $points 0 1] > 0 ? 1 : -1}]
+    set logs {}
+    foreach point $points {
+        lassign $point t offset
+        if {$sign * $offset <= 0} { error "a step's offset changed sign at $t" }
+        lappend logs [list $t [expr {log($sign * $offset)}]]
+    }
+    lassign [line_fit $logs] slope
+    if {$slope >= 0} { return 0.0 }
+    return [expr {-1.0 / $slope}]
+}
+
+# Index of the value in a sorted list nearest to x
+proc pn::nearest {values x} {
+    set low 0
+    set high [expr {[llength $values] - 1}]
+    if {$high < 0} { error "no crossing to match" }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $values $middle] <= $x} { set low $middle } else { set high $middle }
+    }
+    return [expr {abs([lindex $values $high] - $x) < abs([lindex $values $low] - $x) ? $high : $low}]
+}
+
+# Settled phase after each impulse, in seconds of crossing shift, for each of
+# the impulse runs against the reference. An impulse leaves a phase step and
+# two decaying offsets that keep moving the phase: the amplitude (a few
+# cycles) and the charge of the NMOS gates, which relaxes through RG in about
+# ten nanoseconds (short against 1 MHz, so it belongs to the phase step). For
+# every reference cycle read at least skip cycles after impulse k, the crossing
+# shift s is fitted as
+#   s = Y_k - a dA - b e_rg
+# with dA the cycle's amplitude change and e_rg the mean change of the rg nets;
+# Y_k (each run, each impulse), a and b are fitted over all runs together. Y_k
+# is the shift once both offsets have relaxed. VCTRL keeps the charge that an
+# impulse leaves on the loop filter for about 100 ns: its mean is fitted per
+# run as e_v = E_k + j dA (the second term its swing with the amplitude), and
+# c_v E_k is added, c_v weighing that charge's relaxation at the offset.
+proc pn::isf_fit {reference tables impulses period skip rg_nets c_v} {
+    set readings {}
+    set r 0
+    foreach table $tables {
+        foreach reading [isf_readings $reference $table $impulses $period $skip $rg_nets] {
+            lappend readings [list $r {*}$reading]
+        }
+        incr r
+    }
+    return [isf_solve $readings [llength $tables] [llength $impulses] $c_v]
+}
+
+# Readings of one run: {k shift dA e_rg e_v} for every reference cycle that
+# starts at least skip cycles after impulse k and ends before the next one.
+proc pn::isf_readings {reference table impulses period skip rg_nets} {
+    set time_r [measure::column $reference time]
+    set vd_r [measure::column $reference vd]
+    set edges_r [measure::crossings $time_r $vd_r]
+    set rg_r [lmap net $rg_nets {measure::column $reference v($net)}]
+    set v_r [measure::column $reference v(vctrl)]
+    set time [measure::column $table time]
+    set vd [measure::column $table vd]
+    set edges [measure::crossings $time $vd]
+    set rg [lmap net $rg_nets {measure::column $table v($net)}]
+    set v [measure::column $table v(vctrl)]
+    set t_last [expr {min([lindex $time end], [lindex $time_r end]) - 0.5 * $period}]
+    set readings {}
+    for {set i 1} {$i < [llength $edges_r]} {incr i} {
+        set a [lindex $edges_r [expr {$i - 1}]]
+        set b [lindex $edges_r $i]
+        if {$b > $t_last} break
+        set k -1
+        foreach impulse $impulses { if {$impulse < $b} { incr k } }
+        if {$k < 0 || $a - [lindex $impulses $k] < $skip * $period} continue
+        set index [nearest $edges $a]
+        if {abs([lindex $edges $index] - $a) > 0.25 * $period || $index + 1 >= [llength $edges]} {
+            error "no crossing of the impulse run near $a"
+        }
+        set xa [lindex $edges $index]
+        set xb [lindex $edges [expr {$index + 1}]]
+        set dA [expr {[measure::span_amplitude $time $vd $xa $xb] - [measure::span_amplitude $time_r $vd_r $a $b]}]
+        set e_rg 0.0
+        foreach run_net $rg ref_net $rg_r {
+            set e_rg [expr {$e_rg + ([measure::span_mean $time $run_net $xa $xb]
+                - [measure::span_mean $time_r $ref_net $a $b]) / [llength $rg_nets]}]
+        }
+        set e_v [expr {[measure::span_mean $time $v $xa $xb] - [measure::span_mean $time_r $v_r $a $b]}]
+        lappend readings [list $k [expr {$xb - $b}] $dA $e_rg $e_v]
+    }
+    return $readings
+}
+
+# Least-squares solution of the readings {run k shift dA e_rg e_v}: settled
+# shifts (one list a run), a (s/V), b (s/V), the loop filter's share of each
+# settled shift, rms residual (s), reading count. Fewer than two readings after
+# any impulse is an error.
+proc pn::isf_solve {readings runs count c_v} {
+    set unknowns [expr {$runs * $count + 2}]
+    set rows {}
+    set values {}
+    set seen [dict create]
+    foreach reading $readings {
+        lassign $reading r k shift dA e_rg e_v
+        # fs, mV and uV keep the normal equations well scaled
+        set row [lrepeat $unknowns 0.0]
+        lset row [expr {$r * $count + $k}] 1.0
+        lset row end-1 [expr {-$dA * 1e3}]
+        lset row end [expr {-$e_rg * 1e6}]
+        lappend rows $row
+        lappend values [expr {$shift * 1e15}]
+        dict incr seen "$r $k"
+    }
+    for {set r 0} {$r < $runs} {incr r} {
+        for {set k 0} {$k < $count} {incr k} {
+            if {![dict exists $seen "$r $k"] || [dict get $seen "$r $k"] < 2} {
+                error "run [expr {$r + 1}] has fewer than two readings after impulse [expr {$k + 1}]"
+            }
+        }
+    }
+    set solution [measure::least_squares $rows $values]
+    set sum 0.0
+    foreach row $rows value $values {
+        set model 0.0
+        foreach c $row x $solution { set model [expr {$model + $c * $x}] }
+        set sum [expr {$sum + ($value - $model) ** 2}]
+    }
+    # VCTRL's charge after each impulse, run by run
+    set settled {}
+    set filter {}
+    for {set r 0} {$r < $runs} {incr r} {
+        set v_rows {}
+        set v_values {}
+        foreach reading $readings {
+            lassign $reading run k shift dA e_rg e_v
+            if {$run != $r} continue
+            set row [lrepeat [expr {$count + 1}] 0.0]
+            lset row $k 1.0
+            lset row end [expr {$dA * 1e3}]
+            lappend v_rows $row
+            lappend v_values [expr {$e_v * 1e6}]
+        }
+        set charges [lrange [measure::least_squares $v_rows $v_values] 0 end-1]
+        set shares [lmap e $charges {expr {$c_v * $e * 1e-6}}]
+        lappend filter $shares
+        lappend settled [lmap y [lrange $solution [expr {$r * $count}] [expr {($r + 1) * $count - 1}]] share $shares {
+            expr {$y * 1e-15 + $share}
+        }]
+    }
+    return [dict create settled $settled filter $filter amplitude [expr {[lindex $solution end-1] * 1e-12}] \
+        rg [expr {[lindex $solution end] * 1e-9}] residual [expr {sqrt($sum / [llength $rows]) * 1e-15}] \
+        count [llength $rows]]
+}
+
+# The loop filter's nodes behind a resistor from VCTRL, as bench nets (xlf.N)
+proc pn::filter_holds {fixtures_path} {
+    set subckts [netlist::read_subckts $fixtures_path]
+    if {![dict exists $subckts loop_filter]} { error "no loop_filter in $fixtures_path" }
+    set filter [dict get $subckts loop_filter]
+    set ports [lmap port [dict get $filter ports] {string toupper $port}]
+    set vctrl [string toupper [lindex [dict get $filter ports] 0]]
+    set holds {}
+    foreach element [dict get $filter elements] {
+        if {![string match -nocase R* [dict get $element name]]} continue
+        lassign [lmap node [dict get $element nodes] {string toupper $node}] a b
+        foreach {near far} [list $a $b $b $a] {
+            if {$near eq $vctrl && $far ni $ports && $far ne "0" && "xlf.[string tolower $far]" ni $holds} {
+                lappend holds xlf.[string tolower $far]
+            }
+        }
+    }
+    return $holds
+}
+
+# Far ends of the resistors at the given core nodes, rails, tank and the
+# nodes themselves left out
+proc pn::bias_holds {core nodes} {
+    set nodes [lmap node $nodes {string toupper $node}]
+    set holds {}
+    foreach element [dict get $core elements] {
+        set leaf [lindex [split [dict get $element name] .] end]
+        set model [dict get $element model]
+        if {![regexp -nocase {^(rppd|rsil|rhigh)$} $model] && ![string match -nocase R* $leaf]} continue
+        lassign [dict get $element nodes] a b
+        foreach {near far} [list $a $b $b $a] {
+            set near [string toupper $near]
+            set far [string toupper $far]
+            if {$near in $nodes && $far ni $nodes && $far ni {VDD VSS TANKP TANKN} && $far ni $holds} {
+                lappend holds $far
+            }
+        }
+    }
+    return $holds
 }
 
 proc pn::read_run {folder} {
@@ -849,117 +1230,102 @@ proc pn::main {} {
     if {$tail_net ni $sampled} { lappend sampled $tail_net }
     dict set context sampled_nets $sampled
 
-    # ---- 1. tune to the target ----
-    set tuned [tune $context]
-    set f_tuned [dict get $tuned f]
-    dict set context vctrl [dict get $tuned v]
-    dict set context f0 $f_tuned
-    note [format "tuned: %.5f GHz at VCTRL %.4f V" [expr {$f_tuned / 1e9}] [dict get $tuned v]]
+    # ---- 1. operating point in the running state: the running levels ----
+    # every slow net is preset, VCTRL as well: its loop filter's inner node is
+    # held, and both follow VCTRL's source from tuning point to tuning point
+    set inside [dict remove $slow_groups vctrl]
+    dict set context preset_groups $slow_groups
+    set holds [lmap node [bias_holds $core [concat {*}[dict values [dict get $roles slow]]]] {core_net $core $node}]
+    set filter_holds [filter_holds $fixtures]
+    dict set context holds [concat $holds $filter_holds]
+    dict set context follows [concat vctrl $filter_holds]
+    dict set context inductance [tank_inductance $fixtures]
+    dict set context vctrl_op [lindex [setting vctrl_start] 0]
+    run_all [list [op_deck $context [file join $dir op]]]
+    set levels [op_levels [file join $dir op run.log] [concat [preset_nets $context] [dict keys [setting running_state]]]]
+    set logic [dict filter $levels key {*}[dict keys [setting running_state]]]
+    check_running $logic $env(SIGNOFF_VDD) "the operating point"
+    dict set context targets [dict filter $levels key {*}[preset_nets $context]]
+    note "operating point: [logic_text $logic]; running levels [join [lmap net [preset_nets $context] {format "%s %.4f V" $net [dict get $levels $net]}] {, }]"
 
-    # ---- 2. reference run, long enough for every impulse ----
+    # ---- 2. tune to the target ----
+    set tuned [tune $context]
+    dict set context vctrl [dict get $tuned v]
+    dict set context presets [presets $context [dict get $tuned jumps] [dict get $tuned v]]
+    dict set context kick [kick_charge $context [dict get $tuned amplitude]]
+    note [format "tuned: %.5f GHz at VCTRL %.4f V; presets %s" [expr {[dict get $tuned f] / 1e9}] [dict get $tuned v] \
+        [join [lmap {net level} [dict get $context presets] {format "%s %.4f" $net $level}] {, }]]
+
+    # ---- 3. reference, impulse and step runs, alike up to their first pulse ----
+    # impulse k at phase k / phases, spacing cycles after the one before, placed
+    # from the tuned point's crossings; each impulse's phase in the reference is
+    # read back, and the device noise is sampled at the same instants.
     set phases [setting phases]
-    set spacing [expr {[setting settle_cycles] + [setting measure_cycles] + 1}]
-    set t_s [setting t_settled]
-    set t_reference [expr {$t_s + (3 + $phases * $spacing + $spacing) / $f_tuned}]
-    set blank [blank_injections $context]
-    set saved [saved_nets $context]
-    foreach net [dict keys [setting running_state]] { if {$net ni $saved} { lappend saved $net } }
-    run_all [list [full_run $context reference $blank $saved $t_reference]]
-    set reference [read_run [file join $dir reference]]
-    set time [measure::column $reference time]
-    set vd [measure::column $reference vd]
-    set t_end [lindex $time end]
-    set f0 [measure::frequency $time $vd $t_s $t_end]
-    set period [expr {1.0 / $f0}]
-    set amplitude [measure::amplitude $time $vd $t_s $t_end]
-    set t_first [lindex [measure::crossings $time $vd [expr {$t_s + 1.5 * $period}] $t_end] 0]
-    set inductance [tank_inductance $fixtures]
-    set capacitance [expr {1.0 / ((2 * acos(-1) * $f0) ** 2 * $inductance)}]
-    set qmax [expr {$capacitance * $amplitude}]
-    set charge [expr {[setting charge_share] * $qmax}]
-    dict set context f0 $f0
-    # impulse k of a run at phase k / phases, spacing cycles after the one before
+    set spacing [setting spacing]
+    set period [expr {1.0 / [dict get $tuned f]}]
+    set t_first [dict get $tuned first]
     set impulses {}
     for {set k 0} {$k < $phases} {incr k} {
         lappend impulses [expr {$t_first + ($k * $spacing + double($k) / $phases) * $period}]
     }
-    set t_isf [expr {[lindex $impulses end] + $spacing * $period}]
-    if {$t_isf > $t_end} { error "reference run too short for the last impulse's window" }
-    note [format "reference: %.5f GHz, %.1f mV peak differential, C %.3f pF, q_max %.3f pC" \
-        [expr {$f0 / 1e9}] [expr {$amplitude * 1e3}] [expr {$capacitance * 1e12}] [expr {$qmax * 1e12}]]
+    set t_isf [expr {[lindex $impulses end] + ($spacing + 1) * $period}]
+    set t_step [expr {$t_first + ([setting step_to] + 1) * $period}]
+    set charge [expr {[setting charge_share] * [kick_charge $context [dict get $tuned amplitude]]}]
+    set rg_nets [dict get $inside rg]
+    set trains [dict create IINJP $impulses IINJN $impulses IINJT $impulses]
+    set all {}
+    foreach {name net} [dict get $context injection_nets] {
+        lappend all [list $name $net [expr {[dict exists $trains $name] ? [dict get $trains $name] : $t_first}] 0.0]
+    }
+    set saved [saved_nets $context]
+    foreach net [concat [dict keys [setting running_state]] $rg_nets] { if {$net ni $saved} { lappend saved $net } }
+    set runs [list [full_run $context reference $all $saved $t_isf]]
+    foreach {source label} {IINJP tankp IINJN tankn IINJT tail} {
+        lappend runs [full_run $context isf_$label [charged $all $source $charge] [concat $rg_nets vctrl] $t_isf]
+    }
+    dict for {group nets} $slow_groups {
+        set step_charge [dict get [setting step_charge] $group]
+        lappend runs [full_run $context step_$group [charged $all ISTEP_[string toupper $group]* $step_charge] $nets $t_step]
+    }
+    run_all $runs
+
+    set reference [read_run [file join $dir reference]]
+    set time [measure::column $reference time]
+    set vd [measure::column $reference vd]
+    set t_end [lindex $time end]
+    set edges [measure::crossings $time $vd [setting t_read] $t_end]
+    if {[llength $edges] < 10} { error "the reference has fewer than ten rising crossings after [setting t_read] s" }
+    set f0 [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+    set period [expr {1.0 / $f0}]
+    set amplitude [measure::amplitude $time $vd [lindex $edges 0] [lindex $edges end]]
+    set capacitance [expr {1.0 / ((2 * acos(-1) * $f0) ** 2 * [dict get $context inductance])}]
+    set qmax [expr {$capacitance * $amplitude}]
+    dict set context f0 $f0
+    set phase_read [lmap t $impulses {impulse_phase [measure::crossings $time $vd] $t $period}]
+    note [format "reference: %.5f GHz, %.1f mV peak differential, C %.3f pF, q_max %.3f pC; impulses at phases %s" \
+        [expr {$f0 / 1e9}] [expr {$amplitude * 1e3}] [expr {$capacitance * 1e12}] [expr {$qmax * 1e12}] \
+        [join [lmap p $phase_read {format %.3f $p}]]]
 
     # means over whole cycles, for the held nodes
-    set edges [measure::crossings $time $vd $t_s $t_end]
     set means [dict create]
     foreach net $sampled {
         if {$net eq "0"} continue
-        dict set means $net [measure::window_mean $time [measure::column $reference v($net)] [lindex $edges 0] [lindex $edges end]]
+        dict set means $net [measure::span_mean $time [measure::column $reference v($net)] [lindex $edges 0] [lindex $edges end]]
     }
 
     # the wake logic's outputs, means over the same cycles: the running state
     set logic [dict create]
     foreach net [dict keys [setting running_state]] {
-        dict set logic $net [measure::window_mean $time [measure::column $reference v($net)] [lindex $edges 0] [lindex $edges end]]
+        dict set logic $net [measure::span_mean $time [measure::column $reference v($net)] [lindex $edges 0] [lindex $edges end]]
     }
     check_running $logic $env(SIGNOFF_VDD) "the reference run"
     note "wake logic in the reference run: [logic_text $logic]; the buffer deck holds BIAS_EN and BIAS_EN_B at these means"
 
-    # ---- 3. charge impulses at every phase, one run a node, and slow-node steps ----
-    set runs {}
-    foreach {source net} {IINJP tankp IINJN tankn IINJT tail} {
-        set injections {}
-        foreach item $blank {
-            lassign $item name item_net center zero
-            if {$name eq $source} {
-                lappend injections [list $name $item_net $impulses $charge]
-            } else {
-                lappend injections $item
-            }
-        }
-        lappend runs [full_run $context isf_$net $injections {} $t_isf]
-    }
-    set t_step [expr {$t_s + [setting periods_after] * $period}]
-    dict for {group nets} $slow_groups {
-        set step_charge [dict get [setting step_charge] $group]
-        set injections {}
-        foreach item $blank {
-            lassign $item name item_net center zero
-            if {[string match ISTEP_[string toupper $group]* $name]} {
-                lappend injections [list $name $item_net $t_first $step_charge]
-            } else {
-                lappend injections $item
-            }
-        }
-        lappend runs [full_run $context step_$group $injections $nets $t_step]
-    }
-    run_all $runs
-
-    # ISF from the settled phase shift that each impulse adds
-    set isf [dict create]
-    foreach {net node} [list tankp TANKP tankn TANKN tail [string toupper [dict get $roles tail]]] {
-        set table [read_run [file join $dir isf_$net]]
-        set gammas {}
-        set before 0.0
-        foreach impulse $impulses {
-            set from [expr {$impulse + [setting settle_cycles] * $period}]
-            set to [expr {$from + [setting measure_cycles] * $period + 0.5 * $period}]
-            set shifts [crossing_shifts $reference $table $from $to]
-            set delay [measure::mean [lmap pair $shifts {lindex $pair 1}]]
-            set phase [measure::phase_shift [expr {$delay - $before}] $f0]
-            lappend gammas [expr {$phase / ($charge / $qmax)}]
-            set before $delay
-        }
-        dict set isf $node $gammas
-    }
-    set gamma_diff [lmap p [dict get $isf TANKP] n [dict get $isf TANKN] {expr {$p - $n}}]
-    note "ISF into TANKP: [lmap g [dict get $isf TANKP] {format %.3f $g}]"
-    note "ISF into TANKN: [lmap g [dict get $isf TANKN] {format %.3f $g}]"
-    note "ISF into tail:  [lmap g [dict get $isf [string toupper [dict get $roles tail]]] {format %.3f $g}]"
-
     # slow-node gains K = df / dV from the charge steps
     set gains [dict create]
-    set step_from [expr {$t_first + 4 * $period}]
-    set step_to [expr {$t_step - 0.5 * $period}]
+    set step_from [expr {$t_first + [setting step_from] * $period}]
+    set step_to [expr {$t_first + [setting step_to] * $period}]
+    set decays [dict create]
     dict for {group nets} $slow_groups {
         set table [read_run [file join $dir step_$group]]
         set shifts [crossing_shifts $reference $table $step_from $step_to]
@@ -967,18 +1333,46 @@ proc pn::main {} {
         set df [expr {-$f0 * $slope}]
         set dv 0.0
         foreach net $nets {
-            set after [measure::window_mean [measure::column $table time] [measure::column $table v($net)] $step_from $step_to]
-            set before [measure::window_mean $time [measure::column $reference v($net)] $step_from $step_to]
+            set after [measure::span_mean [measure::column $table time] [measure::column $table v($net)] $step_from $step_to]
+            set before [measure::span_mean $time [measure::column $reference v($net)] $step_from $step_to]
             set dv [expr {$dv + ($after - $before) / [llength $nets]}]
         }
         if {abs($dv) < 1e-4} { error "step of $group moved its nodes by only [expr {$dv * 1e3}] mV" }
         dict set gains $group [expr {$df / $dv}]
-        note [format "K %-6s %8.2f MHz/V (step %.2f mV, %s)" $group [expr {$df / $dv / 1e6}] [expr {$dv * 1e3}] [join $nets]]
+        dict set decays $group [step_decay $reference $table $nets $step_from $step_to]
+        note [format "K %-6s %8.2f MHz/V (step %.2f mV, %s; relaxes with %.3g s)" $group [expr {$df / $dv / 1e6}] \
+            [expr {$dv * 1e3}] [join $nets] [dict get $decays $group]]
     }
 
+    # ISF: the phase that each impulse leaves once the oscillator has settled,
+    # fitted over all three runs (isf_fit); the loop filter's share enters
+    # through VCTRL's offset, weighed by its relaxation at the offset frequency.
+    set tau_v [dict get $decays vctrl]
+    set omega [expr {2 * acos(-1) * [setting offset]}]
+    set c_v [expr {$tau_v <= 0 ? 0.0 : -[dict get $gains vctrl] / $f0 * $tau_v / (1 + ($omega * $tau_v) ** 2)}]
+    set tables [lmap label {tankp tankn tail} {read_run [file join $dir isf_$label]}]
+    set fit [isf_fit $reference $tables $impulses $period [setting skip] $rg_nets $c_v]
+    set scale [expr {-2 * acos(-1) * $f0 / ($charge / $qmax)}]
+    set isf [dict create]
+    foreach node [list TANKP TANKN [string toupper [dict get $roles tail]]] settled [dict get $fit settled] {
+        set gammas {}
+        set before 0.0
+        foreach y $settled {
+            lappend gammas [expr {$scale * ($y - $before)}]
+            set before $y
+        }
+        dict set isf $node $gammas
+    }
+    note [format "ISF fit: %d readings, residual %.2f fs; still to come %.1f fs per mV of amplitude and %.3f fs per uV of the rg nets, %.3f fs per uV of VCTRL (loop filter, %.3g s)" \
+        [dict get $fit count] [expr {[dict get $fit residual] * 1e15}] [expr {[dict get $fit amplitude] * 1e12}] \
+        [expr {[dict get $fit rg] * 1e9}] [expr {$c_v * 1e9}] $tau_v]
+    set gamma_diff [lmap p [dict get $isf TANKP] n [dict get $isf TANKN] {expr {$p - $n}}]
+    note "ISF into TANKP: [lmap g [dict get $isf TANKP] {format %.3f $g}]"
+    note "ISF into TANKN: [lmap g [dict get $isf TANKN] {format %.3f $g}]"
+    note "ISF into tail:  [lmap g [dict get $isf [string toupper [dict get $roles tail]]] {format %.3f $g}]"
+
     # ---- 4. device noise at the sampled phases ----
-    set sample_times {}
-    for {set k 0} {$k < $phases} {incr k} { lappend sample_times [expr {$t_first + $k * $period / $phases}] }
+    set sample_times $impulses
     set runs {}
     set index 0
     foreach device [dict get $roles devices] {

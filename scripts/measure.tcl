@@ -7,7 +7,7 @@ package provide measure 1.0
 namespace eval measure {
     namespace export read_table column crossings frequency amplitude delay \
         window_mean phase_shift white_term flicker_term ssb_dbc fm_dbc \
-        dbc_sum worst rms mean
+        dbc_sum worst rms mean span_mean span_amplitude least_squares
     variable boltzmann 1.380649e-23
 }
 
@@ -244,6 +244,130 @@ proc measure::dbc_sum {levels} {
     foreach level $levels { set sum [expr {$sum + pow(10.0, $level / 10.0)}] }
     if {$sum <= 0.0} { error "no power to sum" }
     return [expr {10.0 * log10($sum)}]
+}
+
+# ---- exact spans ----
+# Index of the last sample at or before t (binary search); an error outside.
+proc measure::sample_index {times t} {
+    set n [llength $times]
+    if {$n < 2 || $t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "time $t outside the waveform"
+    }
+    set low 0
+    set high [expr {$n - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} { set low $middle } else { set high $middle }
+    }
+    return $low
+}
+
+# Mean between from and to by trapezoids, both ends interpolated, so that a
+# span from crossing to crossing does not depend on where the samples fall.
+proc measure::span_mean {times values from to} {
+    if {[llength $times] != [llength $values]} { error "times and values differ in length" }
+    if {!($to > $from)} { error "empty span from $from to $to" }
+    set i [sample_index $times $from]
+    set j [sample_index $times $to]
+    set t0 $from
+    set v0 [interpolate $times $values $i $from]
+    set sum 0.0
+    for {set k [expr {$i + 1}]} {$k <= $j} {incr k} {
+        set t1 [lindex $times $k]
+        set v1 [lindex $values $k]
+        set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+        set t0 $t1
+        set v0 $v1
+    }
+    set v1 [interpolate $times $values $j $to]
+    set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($to - $t0)}]
+    return [expr {$sum / ($to - $from)}]
+}
+
+proc measure::interpolate {times values i t} {
+    set t0 [lindex $times $i]
+    set v0 [lindex $values $i]
+    if {$i + 1 >= [llength $times]} { return $v0 }
+    set t1 [lindex $times [expr {$i + 1}]]
+    set v1 [lindex $values [expr {$i + 1}]]
+    if {$t1 == $t0} { return $v0 }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Half the peak-to-peak between from and to, each extreme refined by the
+# parabola through its sample and the two beside it (a 2 ps grid alone reads a
+# 2.44 GHz peak up to 0.1 % low, more than the changes this is used for).
+proc measure::span_amplitude {times values from to} {
+    if {[llength $times] != [llength $values]} { error "times and values differ in length" }
+    set i [expr {[sample_index $times $from] + 1}]
+    set j [sample_index $times $to]
+    if {$j - $i < 2} { error "fewer than three samples from $from to $to" }
+    set high $i
+    set low $i
+    for {set k $i} {$k <= $j} {incr k} {
+        if {[lindex $values $k] > [lindex $values $high]} { set high $k }
+        if {[lindex $values $k] < [lindex $values $low]} { set low $k }
+    }
+    set extremes {}
+    foreach k [list $high $low] {
+        if {$k == $i || $k == $j} { error "extreme at the edge of the span from $from to $to" }
+        lassign [lrange $times [expr {$k - 1}] [expr {$k + 1}]] t0 t1 t2
+        lassign [lrange $values [expr {$k - 1}] [expr {$k + 1}]] v0 v1 v2
+        set d1 [expr {($v1 - $v0) / ($t1 - $t0)}]
+        set d2 [expr {($v2 - $v1) / ($t2 - $t1)}]
+        set curvature [expr {($d2 - $d1) / ($t2 - $t0)}]
+        if {$curvature == 0.0} { lappend extremes $v1; continue }
+        set slope [expr {$d1 + $curvature * ($t1 - $t0)}]
+        lappend extremes [expr {$v1 - $slope * $slope / (4.0 * $curvature)}]
+    }
+    return [expr {([lindex $extremes 0] - [lindex $extremes 1]) / 2.0}]
+}
+
+# ---- linear least squares ----
+# rows: list of equal-length coefficient lists; values: one a row. Normal
+# equations with partial pivoting; an unknown that no row determines is an
+# error, never a zero.
+proc measure::least_squares {rows values} {
+    if {[llength $rows] != [llength $values] || [llength $rows] == 0} {
+        error "rows and values differ in count"
+    }
+    set m [llength [lindex $rows 0]]
+    if {[llength $rows] < $m} { error "[llength $rows] rows for $m unknowns" }
+    for {set a 0} {$a < $m} {incr a} {
+        for {set b 0} {$b <= $m} {incr b} { set N($a,$b) 0.0 }
+    }
+    foreach row $rows value $values {
+        if {[llength $row] != $m} { error "row of [llength $row] coefficients, expected $m" }
+        set used {}
+        for {set a 0} {$a < $m} {incr a} { if {[lindex $row $a] != 0.0} { lappend used $a } }
+        foreach a $used {
+            set ra [lindex $row $a]
+            foreach b $used { set N($a,$b) [expr {$N($a,$b) + $ra * [lindex $row $b]}] }
+            set N($a,$m) [expr {$N($a,$m) + $ra * $value}]
+        }
+    }
+    set scale 0.0
+    for {set a 0} {$a < $m} {incr a} { set scale [expr {max($scale, abs($N($a,$a)))}] }
+    for {set c 0} {$c < $m} {incr c} {
+        set pivot $c
+        for {set r [expr {$c + 1}]} {$r < $m} {incr r} {
+            if {abs($N($r,$c)) > abs($N($pivot,$c))} { set pivot $r }
+        }
+        if {abs($N($pivot,$c)) <= 1e-12 * $scale} { error "unknown $c is not determined by the rows" }
+        if {$pivot != $c} {
+            for {set b 0} {$b <= $m} {incr b} {
+                set swap $N($c,$b); set N($c,$b) $N($pivot,$b); set N($pivot,$b) $swap
+            }
+        }
+        for {set r 0} {$r < $m} {incr r} {
+            if {$r == $c || $N($r,$c) == 0.0} continue
+            set factor [expr {$N($r,$c) / $N($c,$c)}]
+            for {set b $c} {$b <= $m} {incr b} { set N($r,$b) [expr {$N($r,$b) - $factor * $N($c,$b)}] }
+        }
+    }
+    set solution {}
+    for {set c 0} {$c < $m} {incr c} { lappend solution [expr {$N($c,$m) / $N($c,$c)}] }
+    return $solution
 }
 
 # ---- worst case ----

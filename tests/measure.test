@@ -142,4 +142,73 @@ test frequency-flat {a flat waveform has no frequency} -body {
     measure::frequency {0 1 2 3} {0.1 0.1 0.1 0.1} 0 3
 } -returnCodes error -match glob -result *crossings*
 
+# ---- exact spans ----
+# A sampled offset sine on an uneven 2-3 ps grid: the answers are known in
+# closed form, and the grid does not fall on the span ends or the peaks.
+proc uneven_sine {offset amplitude} {
+    set times {}
+    set values {}
+    set t 0.0
+    set k 0
+    while {$t < 2e-9} {
+        lappend times $t
+        lappend values [expr {$offset + $amplitude * sin(2 * acos(-1) * 2.44e9 * $t)}]
+        set t [expr {$t + ($k % 3 == 0 ? 3e-12 : 2e-12)}]
+        incr k
+    }
+    return [list $times $values]
+}
+
+test span-mean-offset {mean over a whole cycle between odd ends is the offset} -body {
+    lassign [uneven_sine 0.3 0.5] times values
+    set from 0.1234e-9
+    set m [measure::span_mean $times $values $from [expr {$from + 1 / 2.44e9}]]
+    expr {abs($m - 0.3) < 2e-6}
+} -result 1
+
+test span-mean-half {mean over the first half cycle is 2A/pi above the offset, not A/pi} -body {
+    lassign [uneven_sine 0.0 0.5] times values
+    set m [measure::span_mean $times $values 0.0 [expr {0.5 / 2.44e9}]]
+    expr {abs($m - 1.0 / acos(-1)) < 1e-4}
+} -result 1
+
+test span-mean-outside {a span past the waveform fails} -body {
+    lassign [uneven_sine 0.0 0.5] times values
+    measure::span_mean $times $values 1.9e-9 3e-9
+} -returnCodes error -match glob -result *outside*
+
+test span-amplitude-known {the refined peak reads the amplitude within 2e-5, not 2A} -body {
+    lassign [uneven_sine 0.2 0.5] times values
+    set a [measure::span_amplitude $times $values 0.05e-9 [expr {0.05e-9 + 1 / 2.44e9}]]
+    expr {abs($a / 0.5 - 1) < 2e-5}
+} -result 1
+
+test span-amplitude-short {a span without an inner extreme fails} -body {
+    lassign [uneven_sine 0.0 0.5] times values
+    measure::span_amplitude $times $values 0.0 0.05e-9
+} -returnCodes error -match glob -result *edge*
+
+# ---- least squares ----
+test lsq-exact {an exact line y = 2 - 3x is recovered, sign and scale} -body {
+    set rows {}
+    set values {}
+    foreach x {0 1 2 5} {
+        lappend rows [list 1.0 $x]
+        lappend values [expr {2.0 - 3.0 * $x}]
+    }
+    lmap v [measure::least_squares $rows $values] {format %.6f $v}
+} -result {2.000000 -3.000000}
+
+test lsq-fit {an over-determined noisy set gives the mean} -body {
+    lmap v [measure::least_squares {{1.0} {1.0} {1.0}} {1.0 2.0 6.0}] {format %.6f $v}
+} -result 3.000000
+
+test lsq-undetermined {an unknown that no row touches fails, never reads zero} -body {
+    measure::least_squares {{1.0 0.0} {2.0 0.0} {3.0 0.0}} {1.0 2.0 3.0}
+} -returnCodes error -match glob -result {*not determined*}
+
+test lsq-ragged {a short row fails} -body {
+    measure::least_squares {{1.0 2.0} {1.0}} {1.0 2.0}
+} -returnCodes error -match glob -result {*expected 2*}
+
 cleanupTests
