@@ -1,10 +1,10 @@
 # ------------------------------------------------------------------------------
 # model.tcl: Verilog-A model fitted and judged against the transistors
 # ------------------------------------------------------------------------------
-# The transistor points run on the tune rig (the wake logic releases PRE at
-# 40 ns) and are read from 44 to 52 ns as the tune bench reads them. The model
-# is fitted on every point but the judged one, 0.6 V, and simulated there
-# through OSDI.
+# The transistor points run on the tune rig as the tune bench runs them
+# (tune_run.inc: the wake logic releases PRE at 34 ns) and are read from 38 to
+# 43 ns. The model is fitted on every point but the judged one, 0.6 V, and
+# simulated there through OSDI.
 
 set model_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $model_root scripts measure.tcl]
@@ -17,17 +17,18 @@ namespace eval model_bench {
     variable settings [dict create \
         fitted      {0.1 0.2 0.3 0.4 0.5 0.7 0.8 0.9 1.0 1.1} \
         judged      0.6 \
-        jobs        3 \
+        jobs        2 \
         step        4e-12 \
-        stop        52e-9 \
-        from        44e-9 \
-        to          52e-9 \
-        growth_to   40e-9 \
+        stop        43e-9 \
+        from        38e-9 \
+        to          43e-9 \
+        growth_to   34e-9 \
         enable_at   1e-9 \
         source      model/vco.va \
         fixtures    spice/fixtures.spice \
         wrapper     spice/vco_osc.spice \
         rig         benches/tune_rig.inc \
+        run         benches/tune_run.inc \
         ngspice     ngspice \
         openvaf     openvaf]
 }
@@ -57,7 +58,8 @@ proc model_bench::write_file {path text} {
 # Decks
 # ==============================================================================
 
-# Transistors at one control voltage: the tune rig as the tune bench runs it
+# Transistors at one control voltage: the tune rig as the tune bench runs it,
+# its step and method from tune_run.inc; 'step' is the model deck's alone
 proc model_bench::transistor_deck {context vctrl folder} {
     file mkdir $folder
     write_file [file join $folder run.sp] [join [list \
@@ -70,10 +72,10 @@ proc model_bench::transistor_deck {context vctrl folder} {
         "" \
         ".control" \
         "set num_threads=1" \
-        "save v(tankp) v(tankn) v(outp) v(outn) v(pre) v(pre_b)" \
+        "save v(tankp) v(tankn) v(outp) v(outn) v(pre) v(pre_b) v(amp_ok) v(vbench)" \
         "alter VCTL dc = $vctrl" \
-        [format "tran %.3e %.6e 0 %.3e" [setting step] [setting stop] [setting step]] \
-        "let vd = v(tankp) - v(tankn)" \
+        [format "set tune_stop = %.6e" [setting stop]] \
+        ".include \"[path [setting run]]\"" \
         "let vo = v(outp) - v(outn)" \
         "let vc = (v(outp) + v(outn)) / 2" \
         "let pre_d = v(pre_b) - v(pre)" \

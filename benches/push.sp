@@ -2,10 +2,13 @@ push: supply pushing at 2.44 GHz
 * ------------------------------------------------------------------------------
 * push.sp: frequency change with the core supply, VDD +- 30 mV
 * ------------------------------------------------------------------------------
-* Two transients at VCTRL 0.6 V (2.44 GHz at typical), the supply 30 mV above and below its corner
-* value; the bench fixtures stay on VBENCH, the IP's wake logic moves with the
-* core. Both read after the logic releases PRE, as in the tune bench, so the
-* numerical dispersion of the step cancels.
+* Two transients at VCTRL 0.6 V (2.43 GHz at typical), the supply 30 mV above
+* and below its corner value; the bench fixtures stay on VBENCH, the IP's wake
+* logic moves with the core. Both run as the tune bench does (tune_run.inc), so
+* the step's dispersion cancels, but hold PRE to 50 ns and read the 10 periods
+* from 54 ns: the varactor and NMOS gates' settling during the hold depends on
+* the supply, and at typ a 36 ns hold read 56.0 MHz/V, 40 ns 58.5, 50 ns 59.8
+* and 150 ns 61.3 (tune-point CPU note).
 
 .include $ROOT/spice/fixtures.spice
 .include $ROOT/spice/vco_osc.spice
@@ -17,10 +20,10 @@ VSTEP   vdd     vbase  0
 xiref   iref    vbench  iref_src
 
 * ---- enable from the bench driver, detector verdict from a kit buffer ----
-* AMP_OK rises at 40 ns, as in the tune rig, and the logic releases PRE.
+* AMP_OK rises at 50 ns, and the logic releases PRE.
 EEN     en_in   0  vbench 0 1
 xen     en_in   en  vbench 0 en_drv
-VAMP    amp_ctl 0  pwl(0 0 40n 0 40.05n 1)
+VAMP    amp_ctl 0  pwl(0 0 50n 0 50.05n 1)
 EAMP    amp_in  0  vol = 'v(amp_ctl) * v(vbench)'
 xamp    amp_ok  amp_in  vbench 0 sg13g2_buf_2
 
@@ -42,25 +45,22 @@ IKICK   tankn   tankp  pulse(0 50u 0.1n 20p 20p 0.18n 1)
 
 .control
 set num_threads=1
-save v(tankp) v(tankn) v(pre) v(pre_b)
+save v(tankp) v(tankn) v(pre) v(pre_b) v(amp_ok) v(vbench)
+* 10 periods from 54 ns end by 59 ns down to 2.2 GHz
+set tune_stop = 59n
 set found = 0
 foreach supply_step 0.03 -0.03
   alter VSTEP dc = $supply_step
-  tran 4p 52n 0 4p
-  let vd = v(tankp) - v(tankn)
-  let pre_d = v(pre) - v(pre_b)
-  let periods15 = 0
-  let t_pre = 0
-  meas tran periods15 trig vd val=0 td=44n rise=1 targ vd val=0 td=44n rise=16
-  * precharge released by the logic: PRE falls below PRE_B once, before the reading
-  meas tran t_pre when pre_d=0 fall=1
-  let pre_fall_ns = t_pre * 1e9
-  let pre_ok = (t_pre gt 40e-9) * (t_pre lt 44e-9)
+.include $ROOT/benches/tune_run.inc
+  * AMP_OK at 50 ns, and the reading after the release
+  let pre_ok = pre_ok * (t_amp gt 49e-9) * (t_pre lt 54e-9)
+  let periods10 = 0
+  meas tran periods10 trig vd val=0 td=54n rise=1 targ vd val=0 td=54n rise=11
   if pre_ok = 0
-    echo "point step=$supply_step: PRE not released through the logic between 40 and 44 ns (pre_fall_ns=$&pre_fall_ns)"
+    echo "point step=$supply_step: PRE not released through the logic within 4 ns of AMP_OK (pre_fall_ns=$&pre_fall_ns)"
   else
-    if periods15 > 0
-      let f_mhz = 15 / periods15 / 1e6
+    if periods10 > 0
+      let f_mhz = 10 / periods10 / 1e6
       echo "point step=$supply_step f_mhz=$&f_mhz pre_fall_ns=$&pre_fall_ns"
       * kept as kHz above 2 GHz, since a variable holds six digits
       let f_khz = (f_mhz - 2000) * 1000

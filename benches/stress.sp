@@ -2,9 +2,10 @@ stress: largest voltage across each core device
 * ------------------------------------------------------------------------------
 * stress.sp: largest terminal voltages of the core devices
 * ------------------------------------------------------------------------------
-* The tune bench's stimulus at both ends of VCTRL, each its own transient.
-* The wake logic releases PRE at 40 ns; every terminal pair is read over 52 to
-* 60 ns, about 20 settled periods, and the larger of the two points is printed.
+* The tune bench's stimulus at both ends of VCTRL, each its own transient
+* (tune_run.inc). The wake logic releases PRE at 34 ns; every terminal pair is
+* read over 38 to 46 ns, about 20 periods once the release has settled, and the
+* larger of the two points is printed.
 * Pairs that a device group shares by symmetry (MP1 and MP2) are read on both
 * sides. Not part of the sign-off rows: make stress.
 
@@ -15,29 +16,26 @@ stress: largest voltage across each core device
 
 .control
 set num_threads=1
-save v(pre) v(pre_b) v(vdd) v(tankp) v(tankn) v(vctrl) v(iref) v(nbias) v(xcore.gn1) v(xcore.gn2) v(xcore.vg1) v(xcore.vg2) v(xcore.tg) v(xcore.xc.tail)
+save v(pre) v(pre_b) v(amp_ok) v(vbench) v(vdd) v(tankp) v(tankn) v(vctrl) v(iref) v(nbias) v(xcore.gn1) v(xcore.gn2) v(xcore.vg1) v(xcore.vg2) v(xcore.tg) v(xcore.xc.tail)
 
 * figure names, one a device group and terminal pair
 set names = ( pmos_pair_gate_source_v pmos_pair_gate_drain_v pmos_pair_drain_source_v pmos_pair_gate_bulk_v nmos_pair_gate_source_v nmos_pair_gate_drain_v nmos_pair_drain_source_v nmos_pair_gate_bulk_v varactor_gate_well_v tail_gate_source_v tail_gate_drain_v tail_drain_source_v tail_gate_bulk_v reference_gate_source_v reference_gate_drain_v reference_drain_source_v reference_gate_bulk_v )
 let worst = vector(17) * 0
 set found = 0
 
+set tune_stop = 46n
 foreach control_v 0.1 1.1
   alter VCTL dc = $control_v
-  tran 4p 60n 0 4p
-  let vd = v(tankp) - v(tankn)
-  let periods15 = 0
-  meas tran periods15 trig vd val=0 td=52n rise=1 targ vd val=0 td=52n rise=16
-  * precharge released by the logic: PRE falls below PRE_B once, before the reading
-  let pre_d = v(pre) - v(pre_b)
-  let t_pre = 0
-  meas tran t_pre when pre_d=0 fall=1
-  let pre_ok = (t_pre gt 40e-9) * (t_pre lt 44e-9)
+.include $ROOT/benches/tune_run.inc
+  * AMP_OK at 34 ns, and the reading after the release
+  let pre_ok = pre_ok * (t_amp gt 33e-9) * (t_pre lt 38e-9)
+  let periods10 = 0
+  meas tran periods10 trig vd val=0 td=38n rise=1 targ vd val=0 td=38n rise=11
   if pre_ok = 0
-    let periods15 = 0
-    echo "point vctrl=$control_v: PRE not released through the logic between 40 and 44 ns"
+    let periods10 = 0
+    echo "point vctrl=$control_v: PRE not released through the logic within 4 ns of AMP_OK (pre_fall_ns=$&pre_fall_ns)"
   end
-  if periods15 > 0
+  if periods10 > 0
     * each terminal pair as a difference, both sides of a matched pair
     let vdd_n     = v(vdd)
     let tail      = v(xcore.xc.tail)
@@ -60,25 +58,25 @@ foreach control_v 0.1 1.1
     let r_gs      = abs(v(nbias))
     let r_gd      = abs(v(nbias) - v(iref))
     let r_ds      = abs(v(iref))
-    meas tran m_p_gs_a   max p_gs_a   from=52n to=60n
-    meas tran m_p_gs_b   max p_gs_b   from=52n to=60n
-    meas tran m_p_gd     max p_gd     from=52n to=60n
-    meas tran m_n_gs_a   max n_gs_a   from=52n to=60n
-    meas tran m_n_gs_b   max n_gs_b   from=52n to=60n
-    meas tran m_n_gd_a   max n_gd_a   from=52n to=60n
-    meas tran m_n_gd_b   max n_gd_b   from=52n to=60n
-    meas tran m_n_ds_a   max n_ds_a   from=52n to=60n
-    meas tran m_n_ds_b   max n_ds_b   from=52n to=60n
-    meas tran m_n_gb_a   max n_gb_a   from=52n to=60n
-    meas tran m_n_gb_b   max n_gb_b   from=52n to=60n
-    meas tran m_var_gw_a max var_gw_a from=52n to=60n
-    meas tran m_var_gw_b max var_gw_b from=52n to=60n
-    meas tran m_t_gs     max t_gs     from=52n to=60n
-    meas tran m_t_gd     max t_gd     from=52n to=60n
-    meas tran m_t_ds     max t_ds     from=52n to=60n
-    meas tran m_r_gs     max r_gs     from=52n to=60n
-    meas tran m_r_gd     max r_gd     from=52n to=60n
-    meas tran m_r_ds     max r_ds     from=52n to=60n
+    meas tran m_p_gs_a   max p_gs_a   from=38n to=46n
+    meas tran m_p_gs_b   max p_gs_b   from=38n to=46n
+    meas tran m_p_gd     max p_gd     from=38n to=46n
+    meas tran m_n_gs_a   max n_gs_a   from=38n to=46n
+    meas tran m_n_gs_b   max n_gs_b   from=38n to=46n
+    meas tran m_n_gd_a   max n_gd_a   from=38n to=46n
+    meas tran m_n_gd_b   max n_gd_b   from=38n to=46n
+    meas tran m_n_ds_a   max n_ds_a   from=38n to=46n
+    meas tran m_n_ds_b   max n_ds_b   from=38n to=46n
+    meas tran m_n_gb_a   max n_gb_a   from=38n to=46n
+    meas tran m_n_gb_b   max n_gb_b   from=38n to=46n
+    meas tran m_var_gw_a max var_gw_a from=38n to=46n
+    meas tran m_var_gw_b max var_gw_b from=38n to=46n
+    meas tran m_t_gs     max t_gs     from=38n to=46n
+    meas tran m_t_gd     max t_gd     from=38n to=46n
+    meas tran m_t_ds     max t_ds     from=38n to=46n
+    meas tran m_r_gs     max r_gs     from=38n to=46n
+    meas tran m_r_gd     max r_gd     from=38n to=46n
+    meas tran m_r_ds     max r_ds     from=38n to=46n
     * larger side, (a + b + |a - b|) / 2
     let p_gs  = (m_p_gs_a + m_p_gs_b + abs(m_p_gs_a - m_p_gs_b)) / 2
     let n_gs  = (m_n_gs_a + m_n_gs_b + abs(m_n_gs_a - m_n_gs_b)) / 2

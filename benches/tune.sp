@@ -3,10 +3,12 @@ tune: tuning range and buffered amplitude over VCTRL
 * tune.sp: frequency and amplitude over VCTRL 0.1 to 1.1 V
 * ------------------------------------------------------------------------------
 * Each VCTRL point is its own transient from its own operating point. The wake
-* logic holds PRE high for the first 40 ns so the bypassed bias nodes follow the
+* logic holds PRE high for the first 34 ns so the bypassed bias nodes follow the
 * growing swing, then releases it when AMP_OK rises; frequency and amplitude are
-* read from 44 to 52 ns. A point counts only when PRE and PRE_B swap between 40
-* and 44 ns. The 4 ps step reads about 0.15% low against a 2 ps step.
+* read over the 10 periods from 38 ns. A point counts only when PRE and PRE_B
+* swap within 4 ns of AMP_OK (tune_run.inc). The 8 ps trapezoidal step reads
+* about 0.11 to 0.13 % low against a 1 ps step, and the 34 ns hold 0.04 to
+* 0.23 % high at 0.6 V against a 150 ns hold (tune-point CPU note).
 
 .include $ROOT/spice/fixtures.spice
 .include $ROOT/spice/vco_osc.spice
@@ -15,33 +17,30 @@ tune: tuning range and buffered amplitude over VCTRL
 
 .control
 set num_threads=1
-save v(tankp) v(tankn) v(outp) v(outn) v(pre) v(pre_b)
+save v(tankp) v(tankn) v(outp) v(outn) v(pre) v(pre_b) v(amp_ok) v(vbench)
+* 10 periods from 38 ns end by 43 ns down to 2.2 GHz
+set tune_stop = 43n
 set f_lo = 1e3
 set f_hi = 0
 set amp_min = 1e6
 set found = 0
 foreach control_v 0.1 0.3 0.5 0.7 0.9 1.1
   alter VCTL dc = $control_v
-  tran 4p 52n 0 4p
-  let vd = v(tankp) - v(tankn)
+.include $ROOT/benches/tune_run.inc
+  * AMP_OK at 34 ns, and the reading after the release
+  let pre_ok = pre_ok * (t_amp gt 33e-9) * (t_pre lt 38e-9)
   let vo = v(outp) - v(outn)
-  let pre_d = v(pre) - v(pre_b)
-  let periods15 = 0
-  let t_pre = 0
+  let periods10 = 0
   let vo_max = 0
   let vo_min = 0
-  meas tran periods15 trig vd val=0 td=44n rise=1 targ vd val=0 td=44n rise=16
-  meas tran vo_max max vo from=44n to=52n
-  meas tran vo_min min vo from=44n to=52n
-  * precharge released by the logic: PRE falls below PRE_B once, before the reading
-  meas tran t_pre when pre_d=0 fall=1
-  let pre_fall_ns = t_pre * 1e9
-  let pre_ok = (t_pre gt 40e-9) * (t_pre lt 44e-9)
+  meas tran periods10 trig vd val=0 td=38n rise=1 targ vd val=0 td=38n rise=11
+  meas tran vo_max max vo from=38n to=43n
+  meas tran vo_min min vo from=38n to=43n
   if pre_ok = 0
-    echo "point vctrl=$control_v: PRE not released through the logic between 40 and 44 ns (pre_fall_ns=$&pre_fall_ns)"
+    echo "point vctrl=$control_v: PRE not released through the logic within 4 ns of AMP_OK (pre_fall_ns=$&pre_fall_ns)"
   else
-    if periods15 > 0
-      let f_ghz = 15 / periods15 / 1e9
+    if periods10 > 0
+      let f_ghz = 10 / periods10 / 1e9
       let amp_mv = (vo_max - vo_min) / 2 * 1000
       echo "point vctrl=$control_v f_ghz=$&f_ghz amp_mv=$&amp_mv pre_fall_ns=$&pre_fall_ns"
       let f_lo_now = $f_lo

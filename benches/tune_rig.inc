@@ -2,11 +2,15 @@
 * tune_rig.inc: core, buffer, divider and wake logic for the tune benches
 * ------------------------------------------------------------------------------
 * Shared by tune.sp, tune_record.sp, stress.sp, imb.sp and the model bench's
-* transistor points. The IP's wake logic drives PRE, PRE_B, BIAS_EN and
-* BIAS_EN_B. EN is high from the start; AMP_OK stands for the detector's
-* verdict: low while the oscillation builds, so PRE holds the bypassed bias
-* nodes on the growing swing, and high from 40 ns, so PRE falls then through
-* the logic once the core's own BIAS_OK is high.
+* transistor points; push.sp repeats it on a stepped supply. tune_run.inc runs
+* the transient. The IP's wake logic drives PRE, PRE_B, BIAS_EN and BIAS_EN_B.
+* EN is high from the start; AMP_OK stands for the detector's verdict: low
+* while the oscillation builds, so PRE holds the bypassed bias nodes on the
+* growing swing, and high from 34 ns, so PRE falls then through the logic once
+* the core's own BIAS_OK is high. The growth takes about 3 ns; the hold is for
+* the varactor gates and the NMOS gates, which the tank's common-mode rise
+* during the growth lifts by 60 to 100 mV and which settle back over 20 to
+* 30 ns (tune-point CPU note).
 
 * ---- supplies and reference ----
 VDD     vdd     0  {vdd}
@@ -14,10 +18,10 @@ VBENCH  vbench  0  {vdd}
 xiref   iref    vbench  iref_src
 
 * ---- enable from the bench driver, detector verdict from a kit buffer ----
-* AMP_OK rises at 40 ns with a 50 ps input edge.
+* AMP_OK rises at 34 ns with a 50 ps input edge.
 EEN     en_in   0  vbench 0 1
 xen     en_in   en  vbench 0 en_drv
-VAMP    amp_ctl 0  pwl(0 0 40n 0 40.05n 1)
+VAMP    amp_ctl 0  pwl(0 0 34n 0 34.05n 1)
 EAMP    amp_in  0  vol = 'v(amp_ctl) * v(vbench)'
 xamp    amp_ok  amp_in  vbench 0 sg13g2_buf_2
 

@@ -140,6 +140,88 @@ test result-held {a transistor run whose PRE the logic never released fails} -se
     removeDirectory model_held
 } -returnCodes error -match glob -result {*PRE not released*}
 
+# ---- a transistor run on the tune rig's timeline ----
+# 2.43 GHz from 5 mV growing with tau = 0.4 ns to 0.9 V, PRE_B over PRE from
+# 'release', 4 ps samples to the run's stop
+proc rig_waveform {folder release} {
+    set rows [list "time vd vo vc pre_d"]
+    set stop [model_bench::setting stop]
+    for {set k 0} {$k * 4e-12 <= $stop + 1e-15} {incr k} {
+        set t [expr {$k * 4e-12}]
+        set envelope [expr {min(5e-3 * exp($t / 0.4e-9), 0.9)}]
+        set v [expr {$envelope * sin(2 * acos(-1) * 2.43e9 * $t)}]
+        lappend rows [format "%.6e %.6f %.6f 0.65 %.1f" $t $v $v [expr {$t < $release ? -1.2 : 1.2}]]
+    }
+    makeFile [join $rows \n] out.txt $folder
+}
+
+test result-known {frequency, amplitude and start-up constant of a known run, not doubled or halved} -setup {
+    set folder [makeDirectory model_known]
+    rig_waveform $folder 34.36e-9
+} -body {
+    set r [model_bench::transistor_result $folder]
+    list [expr {abs([dict get $r f] / 2.43e9 - 1) < 1e-5}] [expr {abs([dict get $r amp] / 0.9 - 1) < 0.01}] \
+        [expr {abs([dict get $r tau] / 0.4e-9 - 1) < 0.05}] [expr {abs([dict get $r vcm] - 0.65) < 1e-6}]
+} -cleanup {
+    removeDirectory model_known
+} -result {1 1 1 1}
+
+test result-late-release {PRE released inside the reading window fails} -setup {
+    set folder [makeDirectory model_late]
+    rig_waveform $folder 39e-9
+} -body {
+    model_bench::transistor_result $folder
+} -cleanup {
+    removeDirectory model_late
+} -returnCodes error -match glob -result {*PRE not released*}
+
+test result-early-release {PRE released before the growth is over fails} -setup {
+    set folder [makeDirectory model_early]
+    rig_waveform $folder 20e-9
+} -body {
+    model_bench::transistor_result $folder
+} -cleanup {
+    removeDirectory model_early
+} -returnCodes error -match glob -result {*PRE not released*}
+
+# ---- transistor deck against the tune rig ----
+test deck-transistor {the transistor deck runs tune_run.inc to the model's stop, with no step of its own} -body {
+    set folder [makeDirectory model_transistor]
+    model_bench::transistor_deck [dict create header head.lib netlist cells.spice] 0.6 $folder
+    set handle [open [file join $folder run.sp] r]
+    set text [read $handle]
+    close $handle
+    removeDirectory model_transistor
+    list [regexp -line {^\.include ".*/benches/tune_run\.inc"$} $text] \
+        [regexp -line {^set tune_stop = (\S+)$} $text -> stop] [expr {abs($stop - [model_bench::setting stop]) < 1e-15}] \
+        [regexp -line {^\s*tran\s} $text] [regexp -line {^alter VCTL dc = 0\.6$} $text]
+} -result {1 1 1 0 1}
+
+# The rig's AMP_OK edge, tune_run.inc's release window after it and the model
+# bench's settings are written in three places and must agree
+proc rig_numbers {} {
+    set handle [open [file join $::root benches tune_run.inc] r]
+    set run [read $handle]
+    close $handle
+    set handle [open [file join $::root benches tune_rig.inc] r]
+    set rig [read $handle]
+    close $handle
+    if {![regexp {pre_ok = \(t_amp gt 0\) \* \(t_pre gt t_amp\) \* \(t_pre lt t_amp \+ (\S+)\)} $run -> window]} {
+        error "no release window in tune_run.inc"
+    }
+    if {![regexp -line {^VAMP\s+amp_ctl\s+0\s+pwl\(0 0 (\S+)n 0} $rig -> edge]} {
+        error "no AMP_OK edge in tune_rig.inc"
+    }
+    return [list [expr {$edge * 1e-9}] $window]
+}
+
+test window-agrees {the model bench reads after the release window that tune_run.inc checks, from the rig's AMP_OK} -body {
+    lassign [rig_numbers] edge window
+    list [expr {abs($edge - [model_bench::setting growth_to]) < 1e-15}] \
+        [expr {abs($edge + $window - [model_bench::setting from]) < 1e-15}] \
+        [expr {[model_bench::setting to] <= [model_bench::setting stop]}]
+} -result {1 1 1}
+
 test log-aborted {a log with a step failure is a failed run} -body {
     model_bench::log_clean [file join $cases model_log_aborted.txt]
 } -result 0

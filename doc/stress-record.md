@@ -18,7 +18,9 @@ libs.doc/doc/SG13G2_os_process_spec.pdf (Rev. 1.2, sections 2.1 and 2.2, pages 6
 
 The stress bench (benches/stress.sp, `make stress`) runs the tune bench's circuit, which is the core with its
 bias, buffer, divider load and tank inductor, at VCTRL 0.1 V and at 1.1 V, each from its own operating point.
-PRE is released at 40 ns and every terminal voltage is read from 52 to 60 ns, about 20 settled periods. Each
+PRE is released at 40 ns and every terminal voltage is read from 52 to 60 ns, about 20 settled periods (the bench
+now releases it at 34 ns and reads from 38 to 46 ns on 8 ps trapezoidal steps, within 2.2 mV of these figures at
+typ, tune-point CPU note; slow and fast were not run again). Each
 figure is the larger of the two control points and of the two sides of a matched pair. A varactor's source,
 drain and well are all on VCTRL, so its one figure is gate to well, and a PMOS pair device's source and bulk
 are both VDD, so its gate to bulk equals its gate to source.
