@@ -181,7 +181,7 @@ stress: netlists merged
 	@for c in typ slow fast; do signoff sim $(CONFIG) stress --corner $$c || exit 1; done
 
 # Frequency and slow bias nodes from READY to 2.5 us after enable, against
-# a settled reference; about an hour of CPU a corner, the corners side by side
+# a settled reference; about half an hour of CPU a corner, the corners side by side
 long-wake: netlists merged
 	@pids=""; for c in typ slow fast; do \
 	  signoff sim $(CONFIG) long_wake --corner $$c --samples 0 --out $(BUILD)/long-wake/$$c > $(BUILD)/long-wake-$$c.log 2>&1 & \
@@ -190,8 +190,8 @@ long-wake: netlists merged
 	for c in typ slow fast; do tail -n 3 $(BUILD)/long-wake-$$c.log; done; exit $$status
 
 # Tuning gain from 0.1 to 1.1 V at each corner and temperature end, the
-# transistors with the model fitted on the same run beside them; 700 to 1100 CPU s
-# a run, six runs one after another (up to 3 ngspice at once in each)
+# transistors with the model fitted on the same run beside them; about 300 CPU s
+# a run, six runs one after another (up to 2 ngspice at once in each)
 KVCO_RUNS := $(BUILD)/kvco-record/runs
 
 kvco-record: netlists merged model
@@ -205,8 +205,9 @@ kvco-record: netlists merged model
 crossings: netlists merged
 	tclsh scripts/crossings.tcl $(CONFIG) $(BUILD)/crossings $(BUILD)/crossings/runs doc/crossings.md
 
-# CPU time of each bench at one corner, without mismatch samples; run with -j
-CPU_BENCHES := gm tune wake det pd imb push pn enpulse enpulse_long ramp deadtank model logic reset flow
+# CPU time of each bench at one corner, without mismatch samples; run with -j.
+# Every simulator run writes its CPU time beside its log (scripts/cpu/ngspice).
+CPU_BENCHES := gm tune wake det pd imb push pn enpulse enpulse_long ramp deadtank model logic
 CPU_CORNER   = $(if $(filter gm,$*),slow,$(if $(filter pd,$*),fast,typ))
 
 cputime: $(CPU_BENCHES:%=$(BUILD)/cputime/%.log)
@@ -214,8 +215,7 @@ cputime: $(CPU_BENCHES:%=$(BUILD)/cputime/%.log)
 
 $(BUILD)/cputime/%.log: $(NETLISTS) $(FLOW_NETLIST) $(MODEL_OSDI) merged
 	@mkdir -p $(dir $@)
-	/usr/bin/time -f "%U" -o $(BUILD)/cputime/$*.time \
-	  signoff sim $(CONFIG) $* --corner $(CPU_CORNER) --samples 0 --out $(BUILD)/cputime/$* > $@
+	PATH=$(CURDIR)/scripts/cpu:$$PATH signoff sim $(CONFIG) $* --corner $(CPU_CORNER) --samples 0 --out $(BUILD)/cputime/$* > $@
 
 clean:
 	rm -rf $(BUILD)

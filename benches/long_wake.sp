@@ -29,13 +29,14 @@ IKICK  TANKN TANKP  pulse(0 0 0.1n 20p 20p 0.18n 1)
 
 .control
 set num_threads=1
-* 20 ps steps, as the enpulse and ramp benches: every window, and the
-* reference, read low by the same step error, so the drift between them stands
-option method=gear reltol=1e-4
+* reltol 1e-3, as the wake bench: every window, and the reference, read about
+* 0.2 % low by the same step error, so the drift between them stands; the 40 ps
+* limit acts only before the tank starts
+option method=gear reltol=1e-3
 save v(VDD) v(EN) v(READY) v(OUTP) v(OUTN) v(VCTRL) v(VTUNE)
 save v(xdut.xcore.xb.vbf) v(xdut.xcore.xb.vbn) v(xdut.xcore.gn1) v(xdut.xcore.vg1) v(xdut.xcore.vg2)
 save v(xdut.xcore.xb.vb) v(xdut.xcore.xb.cfn) v(xdut.xcore.tg) v(xdut.nbias)
-tran 20p 2.56u 0 20p
+tran 20p 2.56u 0 40p
 
 let vd   = v(outp) - v(outn)
 let vg   = (v(xdut.xcore.vg1) + v(xdut.xcore.vg2)) / 2
@@ -109,7 +110,7 @@ end
 * The first run's vectors stay in its plot, tran1.
 alter @VENSRC[pwl] = [ 0 $vsup_ref 1e-6 $vsup_ref ]
 alter @IKICK[pulse] = [ 0 50u 0.1n 20p 20p 0.18n 1 ]
-tran 20p 300n 0 20p
+tran 20p 300n 0 40p
 let vd = v(outp) - v(outn)
 let half = $vsup_ref / 2
 let t_ref_up = -1

@@ -168,7 +168,7 @@ it is missing.
 | `make cputime` | the CPU time of one run of each bench (run with -j), the table of doc/cpu-times.md |
 | `make crossings` | the shortest bench of each block at each crossing of the ranges, the table of doc/crossings.md |
 | `make stress` | the largest voltage across each core device at each corner, doc/stress-record.md |
-| `make long-wake` | the frequency and the slow bias nodes from READY to 2.5 us at each corner against a settled reference, doc/long-wake-record.md (about an hour of CPU a corner, the corners side by side) |
+| `make long-wake` | the frequency and the slow bias nodes from READY to 2.5 us at each corner against a settled reference, doc/long-wake-record.md (about half an hour of CPU a corner, the corners side by side) |
 | `make bias-record` | each slow bias node's DC step at release, precharged against running, at every corner and temperature end (bias_dc) |
 | `make flow` | the stock OpenROAD flow on rtl/wake_ctrl.sv and its routed netlist as kit-cell SPICE, build/flow/wake_ctrl.spice |
 | `make model` | compiles model/vco.va with OpenVAF into build/model/vco.osdi |
