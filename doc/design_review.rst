@@ -241,6 +241,14 @@ wake; the coarse bank, the sign-off budget and the drawn blocks carry the others
        f_drift_est_mhz weights the tail gate by 1.1 GHz/V and the varactor gates by 0.6 GHz/V, against the
        settled reference's levels.
      - wake bench f_drift_est_mhz; make bias-record (bias_dc); long-wake record
+   * - R28
+     - The per-run CPU limits of the plan summed to 12,880 CPU s before gm, imb, push, pd, the logic, the build and
+       the drawn blocks' checks, more than a 2-core machine can run inside CI's 120 minutes.
+     - low
+     - An itemised table of runs times per-run limit summing to about 9,600 CPU s; every bench cut at its source
+       (transients from a running or settled state, READY-placed pulses, shorter readings, fixed steps where the
+       frequency allows), each figure shown against its old reading.
+     - CPU table of every simulator run of a clean-clone CI run (doc/cpu-times.md, scripts/cputime.tcl)
    * - R29
      - A slip in an inverted output of the wake logic that leaves PRE right passes every row.
      - medium

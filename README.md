@@ -57,26 +57,24 @@ joins the drawn core to its bias, and spice/maize_tank.spice is the top.
 
 The table below gives the worst value of each row over every corner, temperature end and mismatch sample that
 sign-off ran, from the whole `signoff run signoff/maize_tank.toml` that `.ci/run` made on a clean clone of commit
-d70f4f4 on 2026-12-25 with an empty HOME (the table is written by `make results`). `.ci/run` failed: this
-configuration ended in SIGNOFF FAIL and the drawn core's in SIGNOFF PASS, after 101.8 minutes on 8 cores with
-long-wake runs (three ngspice) beside it for most of its time. Two checks failed, and both are mended in the
-commits after it, which no whole CI run has covered: four of the 32 mismatch runs of the gm bench gave no figure
-(in three the simulator's notes landed inside its echoed lines, and in one the AC analysis found a singular
-matrix; the bench now keeps the notes apart and shunts every node with a tera-ohm), so startup_margin_mismatch
-reads "not measured" below, and the planted fault mvb_gate no longer applied to the changed vco_bias source and
-was remade. The gm bench with the mend, `signoff sim signoff/maize_tank.toml gm --corner slow --samples 16` on
-2026-12-25, gave every one of its 32 samples: 2.71839 at worst (85 C, sample 9) and 2.73213 nominal. In every row whose bench holds the core, the core is its extraction
-(build/merged/vco_core.spice) with the bench inductor reattached, and the other analog blocks are schematics:
-signoff labels such a run "schematic", and the table says "core extracted" there. The det rows run the buffer,
-detector and wake logic with NBIAS from the IP's own reference (the extracted core held in power-down). The wake
-logic is the stock flow's routed netlist in every run, and the benches that judge the running core take their
-control from it; the logic rows are labelled "configured". Phase noise is an estimate from a measured impulse
-sensitivity function and the .noise of each device, not a periodic noise analysis. In the same run the divider
-fixture divided at all seven wake runs (f_div_ghz half of f_ghz, 491 to 546 mV peak differential), READY rose 292.9
-to 432.7 ns after EN, and the frequency over the 20 periods after READY was within -0.71 to -1.38 MHz of the wake
-bench's settled reference (f_err_at_ready_mhz). The wake bench's estimate of the drift still to come from the slow
-bias nodes (f_drift_est_mhz) read 1.02 to 2.93 MHz, over the 2 MHz aimed at in four runs, so it is not yet a row
-(signoff/pending, wake_drift).
+d679a22 on 2026-12-26 with an empty HOME (the table is written by `make results`). `.ci/run` passed: both
+configurations ended in SIGNOFF PASS, all 28 rows and the four planted faults of this one and the drawn core's DRC,
+LVS, row and layout fault, in 20.6 minutes and 7,800 CPU s on 8 cores with nothing else running (doc/cpu-times.md).
+In every row whose bench holds the core, the core is its extraction (build/merged/vco_core.spice) with the bench
+inductor reattached, and the other analog blocks are schematics: signoff labels such a run "schematic", and the
+table says "core extracted" there. The tank devices run on the kit's RF MOS model, except in the enable-pulse and
+ramp runs, which judge READY against the amplitude and run them on its default model (guard-bench model note). The
+det rows run the buffer, detector and wake logic with NBIAS from the IP's own reference (the extracted core held in
+power-down). The wake logic is the stock flow's routed netlist in every run, and the benches that judge the running
+core take their control from it; the logic rows are labelled "configured". Phase noise is an estimate from a
+measured impulse sensitivity function and the .noise of each device, not a periodic noise analysis. In the same run
+the divider fixture divided at all seven wake runs (f_div_ghz half of f_ghz, 491 to 547 mV peak differential),
+READY rose 292.9 to 432.7 ns after EN, and the frequency over the 20 periods after READY was within -1.00 to
+-1.71 MHz of the wake bench's settled reference (f_err_at_ready_mhz). The wake bench's estimate of the drift still
+to come from the slow bias nodes (f_drift_est_mhz) read 1.07 to 2.95 MHz, over the 2 MHz aimed at in two runs, so
+it is not yet a row (signoff/pending, wake_drift). The wake bench reads the frequency at reltol 1e-3, about 0.23 %
+under a 1 ps step, and the tune bench on 8 ps trapezoidal steps, about 0.11 % under it (doc/cpu-times.md, section
+3, compares every row with the run before).
 
 The band's margins on the extracted core: the lowest frequency at VCTRL 1.1 V is 2.36948 GHz (fast, 85 C), 30.5 MHz
 under 2.400 GHz; the highest at 0.1 V is 2.50887 GHz (slow, -20 C), 25.4 MHz over 2.4835 GHz, short of the 30 MHz
@@ -88,35 +86,35 @@ before the settled wake's bias changes and not run again on them.
 <!-- results:begin -->
 | row | limit | worst | unit | run (bench, corner, netlist) | status |
 |---|---|---|---|---|---|
-| tuning_low | <= 2.400 | 2.36948 | GHz | tune, fast temp=85, core extracted | met |
-| tuning_high | >= 2.4835 | 2.50887 | GHz | tune, slow temp=-20, core extracted | met |
-| phase_noise | <= -110 | -113.1 | dBc/Hz | pn, fast, core extracted | met |
-| power | <= 7.5 | 6.90489 | mW | wake, typ, core extracted | met |
-| ready_time | <= 1000 | 432.717 | ns | wake, slow temp=-20, core extracted | met |
-| ready_amplitude | >= 400 | 825.794 | mV | wake, fast temp=85, core extracted | met |
-| ready_release | >= 400 | 827.979 | mV | wake, fast temp=85, core extracted | met |
-| ready_threshold | >= 400 | 460.614 | mV | det, fast temp=-20, core extracted | met |
-| ready_threshold_mismatch | >= 400 | 460.278 | mV | det, fast temp=-20 sample 8, core extracted | met |
+| tuning_low | <= 2.400 | 2.36825 | GHz | tune, fast temp=85, core extracted | met |
+| tuning_high | >= 2.4835 | 2.50597 | GHz | tune, slow temp=-20, core extracted | met |
+| phase_noise | <= -110 | -113.31 | dBc/Hz | pn, fast, core extracted | met |
+| power | <= 7.5 | 6.9226 | mW | wake, typ, core extracted | met |
+| ready_time | <= 1000 | 432.696 | ns | wake, slow temp=-20, core extracted | met |
+| ready_amplitude | >= 400 | 825.387 | mV | wake, fast temp=85, core extracted | met |
+| ready_release | >= 400 | 827.485 | mV | wake, fast temp=85, core extracted | met |
+| ready_threshold | >= 400 | 458.987 | mV | det, fast temp=-20, core extracted | met |
+| ready_threshold_mismatch | >= 400 | 459.465 | mV | det, fast temp=-20 sample 8, core extracted | met |
 | powerdown_current | <= 2.0 | 0.974506 | uA | pd, fast, core extracted | met |
-| startup_margin | >= 2.0 | 2.73211 |  | gm, slow temp=85, core extracted | met |
-| startup_margin_mismatch | >= 2.0 | |  | gm | not measured |
-| model_agreement | <= 1.0 | 0.1293 | % | model, fast, core extracted | met |
-| function_typ | >= 2.400, <= 2.4835 | 2.43071 | GHz | wake, typ, core extracted | met |
-| function | >= 400 | 828.013 | mV | wake, fast temp=85, core extracted | met |
-| amplitude_imbalance | <= 5.0 | 1.19111 | % | imb, typ sample 13, core extracted | met (stretch) |
+| startup_margin | >= 2.0 | 2.73213 |  | gm, slow temp=85, core extracted | met |
+| startup_margin_mismatch | >= 2.0 | 2.71839 |  | gm, slow temp=85 sample 9, core extracted | met |
+| model_agreement | <= 1.0 | 0.1309 | % | model, fast, core extracted | met |
+| function_typ | >= 2.400, <= 2.4835 | 2.42637 | GHz | wake, typ, core extracted | met |
+| function | >= 400 | 831.573 | mV | wake, fast temp=85, core extracted | met |
+| amplitude_imbalance | <= 5.0 | 1.17836 | % | imb, typ sample 13, core extracted | met (stretch) |
 | logic_bench | <= 0 | 0.0 |  | logic, typ, configured | met |
 | logic_reset | <= 0 | 0.0 |  | reset, typ, configured | met |
 | logic_setup_slack | >= 0 | 0.803 | ns | flow, typ, configured | met |
 | logic_hold_slack | >= 0 | 2.083 | ns | flow, typ, configured | met |
 | logic_route | <= 0 | 0.0 |  | flow, typ, configured | met |
-| phase_noise_stretch | <= -116 | -114.37 | dBc/Hz | pn, typ, core extracted | missed (stretch) |
-| pushing | <= 100 | 58.45 | MHz/V | push, typ, core extracted | met (stretch) |
+| phase_noise_stretch | <= -116 | -114.53 | dBc/Hz | pn, typ, core extracted | missed (stretch) |
+| pushing | <= 100 | 59.8 | MHz/V | push, typ, core extracted | met (stretch) |
 | ready_guard_pulse | <= 0 | 0.0 | ns | enpulse, typ, core extracted | met |
-| ready_recover_pulse | <= 1000 | 46.02 | ns | enpulse, fast, core extracted | met |
+| ready_recover_pulse | <= 1000 | 53.474 | ns | enpulse, slow, core extracted | met |
 | ready_guard_pulse_long | <= 0 | 0.0 | ns | enpulse_long, typ, core extracted | met |
-| ready_recover_pulse_long | <= 1000 | 433.9 | ns | enpulse_long, slow, core extracted | met |
+| ready_recover_pulse_long | <= 1000 | 434.618 | ns | enpulse_long, slow, core extracted | met |
 | ready_guard_ramp | <= 0 | 0.0 | ns | ramp, typ, core extracted | met |
-| ready_recover_ramp | <= 1000 | 0.0 | ns | ramp, typ, core extracted | met |
+| ready_recover_ramp | <= 1000 | 2.393 | ns | ramp, slow, core extracted | met |
 | dead_tank_ready | <= 0 | 0.0 | ns | deadtank, typ, core extracted | met |
 | dead_tank_ready_mismatch | <= 0 | 0.0 | ns | deadtank, typ sample 1, core extracted | met |
 <!-- results:end -->
@@ -165,7 +163,7 @@ it is missing.
 | `make tcltest` | the Tcl tests alone |
 | `make results` | the table of section 2 from the last sign-off run |
 | `make tune-record` | one long tune run a corner, against the short readings of the tune bench |
-| `make cputime` | the CPU time of one run of each bench (run with -j), the table of doc/cpu-times.md |
+| `make cputime` | the CPU time of one run of each bench at one corner (run with -j); doc/cpu-times.md gives the command that times a whole CI run |
 | `make crossings` | the shortest bench of each block at each crossing of the ranges, the table of doc/crossings.md |
 | `make stress` | the largest voltage across each core device at each corner, doc/stress-record.md |
 | `make long-wake` | the frequency and the slow bias nodes from READY to 2.5 us at each corner against a settled reference, doc/long-wake-record.md (about half an hour of CPU a corner, the corners side by side) |
@@ -194,8 +192,8 @@ the reason for each row.
 | flow | the stock OpenROAD flow's settings, constraints and run script for the wake logic |
 | model | the Verilog-A model of the VCO |
 | spice | the top level and the bench fixtures (inductor, divider, loop filter, reference, driver and load) |
-| benches | ngspice decks, the command benches (phase noise, model, logic, reset) and their testbenches |
-| scripts | measurements, fits, the schematic writer, the netlist converter, the flow bench, the results table and the plots' data, in Tcl; the plots' gnuplot scripts |
+| benches | ngspice decks, the command benches (phase noise, model, logic, reset, and the guard runner of the enable-pulse and ramp decks) and their testbenches |
+| scripts | measurements, fits, the schematic writer, the netlist converter, the flow bench, the results table, the CPU table and the plots' data, in Tcl; the plots' gnuplot scripts; scripts/cpu, the simulator with its CPU time written beside each run |
 | signoff | sign-off configurations (maize_tank, and vco_core for the drawn core), the locked limits and the pending list |
 | tests | Tcl tests and their inputs |
 | doc | datasheet, design review, review table, records, CPU times, design notes (doc/notes), and the plots (doc/*.png, written by `make plots` and `make layout-png`) |

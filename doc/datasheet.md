@@ -67,11 +67,9 @@ The rows of section 4 are judged over the conditions below, and the benches atta
 ## 4. Electrical characteristics
 
 The table below gives the worst value of each row over every corner, temperature end and mismatch sample of the
-whole `signoff run signoff/maize_tank.toml` that `.ci/run` made on a clean clone of commit d70f4f4 on 2026-12-25
-with an empty HOME (written by `make results`); it ended in SIGNOFF FAIL, and the drawn core's own configuration in
-SIGNOFF PASS. Four mismatch runs of the gm bench gave no figure there, so startup_margin_mismatch reads "not
-measured", and a planted fault no longer applied; both are mended after that run (README, section 2), and the gm
-bench with the mend gave all 32 samples, 2.71839 at worst. In every row whose bench holds the core, the core is its extraction with the
+whole `signoff run signoff/maize_tank.toml` that `.ci/run` made on a clean clone of commit d679a22 on 2026-12-26
+with an empty HOME (written by `make results`); it ended in SIGNOFF PASS, as did the drawn core's own
+configuration. In every row whose bench holds the core, the core is its extraction with the
 bench inductor reattached and the other analog blocks are schematics with estimated wire loads ("core
 extracted"). Phase noise is an estimate from a measured impulse sensitivity function and the .noise of each device,
 not a periodic noise analysis. The model row compares the Verilog-A model with the transistors of the extracted
@@ -81,35 +79,35 @@ the model in ngspice (logic) and the stock OpenROAD flow (flow); signoff labels 
 <!-- results:begin -->
 | row | limit | worst | unit | run (bench, corner, netlist) | status |
 |---|---|---|---|---|---|
-| tuning_low | <= 2.400 | 2.36948 | GHz | tune, fast temp=85, core extracted | met |
-| tuning_high | >= 2.4835 | 2.50887 | GHz | tune, slow temp=-20, core extracted | met |
-| phase_noise | <= -110 | -113.1 | dBc/Hz | pn, fast, core extracted | met |
-| power | <= 7.5 | 6.90489 | mW | wake, typ, core extracted | met |
-| ready_time | <= 1000 | 432.717 | ns | wake, slow temp=-20, core extracted | met |
-| ready_amplitude | >= 400 | 825.794 | mV | wake, fast temp=85, core extracted | met |
-| ready_release | >= 400 | 827.979 | mV | wake, fast temp=85, core extracted | met |
-| ready_threshold | >= 400 | 460.614 | mV | det, fast temp=-20, core extracted | met |
-| ready_threshold_mismatch | >= 400 | 460.278 | mV | det, fast temp=-20 sample 8, core extracted | met |
+| tuning_low | <= 2.400 | 2.36825 | GHz | tune, fast temp=85, core extracted | met |
+| tuning_high | >= 2.4835 | 2.50597 | GHz | tune, slow temp=-20, core extracted | met |
+| phase_noise | <= -110 | -113.31 | dBc/Hz | pn, fast, core extracted | met |
+| power | <= 7.5 | 6.9226 | mW | wake, typ, core extracted | met |
+| ready_time | <= 1000 | 432.696 | ns | wake, slow temp=-20, core extracted | met |
+| ready_amplitude | >= 400 | 825.387 | mV | wake, fast temp=85, core extracted | met |
+| ready_release | >= 400 | 827.485 | mV | wake, fast temp=85, core extracted | met |
+| ready_threshold | >= 400 | 458.987 | mV | det, fast temp=-20, core extracted | met |
+| ready_threshold_mismatch | >= 400 | 459.465 | mV | det, fast temp=-20 sample 8, core extracted | met |
 | powerdown_current | <= 2.0 | 0.974506 | uA | pd, fast, core extracted | met |
-| startup_margin | >= 2.0 | 2.73211 |  | gm, slow temp=85, core extracted | met |
-| startup_margin_mismatch | >= 2.0 | |  | gm | not measured |
-| model_agreement | <= 1.0 | 0.1293 | % | model, fast, core extracted | met |
-| function_typ | >= 2.400, <= 2.4835 | 2.43071 | GHz | wake, typ, core extracted | met |
-| function | >= 400 | 828.013 | mV | wake, fast temp=85, core extracted | met |
-| amplitude_imbalance | <= 5.0 | 1.19111 | % | imb, typ sample 13, core extracted | met (stretch) |
+| startup_margin | >= 2.0 | 2.73213 |  | gm, slow temp=85, core extracted | met |
+| startup_margin_mismatch | >= 2.0 | 2.71839 |  | gm, slow temp=85 sample 9, core extracted | met |
+| model_agreement | <= 1.0 | 0.1309 | % | model, fast, core extracted | met |
+| function_typ | >= 2.400, <= 2.4835 | 2.42637 | GHz | wake, typ, core extracted | met |
+| function | >= 400 | 831.573 | mV | wake, fast temp=85, core extracted | met |
+| amplitude_imbalance | <= 5.0 | 1.17836 | % | imb, typ sample 13, core extracted | met (stretch) |
 | logic_bench | <= 0 | 0.0 |  | logic, typ, configured | met |
 | logic_reset | <= 0 | 0.0 |  | reset, typ, configured | met |
 | logic_setup_slack | >= 0 | 0.803 | ns | flow, typ, configured | met |
 | logic_hold_slack | >= 0 | 2.083 | ns | flow, typ, configured | met |
 | logic_route | <= 0 | 0.0 |  | flow, typ, configured | met |
-| phase_noise_stretch | <= -116 | -114.37 | dBc/Hz | pn, typ, core extracted | missed (stretch) |
-| pushing | <= 100 | 58.45 | MHz/V | push, typ, core extracted | met (stretch) |
+| phase_noise_stretch | <= -116 | -114.53 | dBc/Hz | pn, typ, core extracted | missed (stretch) |
+| pushing | <= 100 | 59.8 | MHz/V | push, typ, core extracted | met (stretch) |
 | ready_guard_pulse | <= 0 | 0.0 | ns | enpulse, typ, core extracted | met |
-| ready_recover_pulse | <= 1000 | 46.02 | ns | enpulse, fast, core extracted | met |
+| ready_recover_pulse | <= 1000 | 53.474 | ns | enpulse, slow, core extracted | met |
 | ready_guard_pulse_long | <= 0 | 0.0 | ns | enpulse_long, typ, core extracted | met |
-| ready_recover_pulse_long | <= 1000 | 433.9 | ns | enpulse_long, slow, core extracted | met |
+| ready_recover_pulse_long | <= 1000 | 434.618 | ns | enpulse_long, slow, core extracted | met |
 | ready_guard_ramp | <= 0 | 0.0 | ns | ramp, typ, core extracted | met |
-| ready_recover_ramp | <= 1000 | 0.0 | ns | ramp, typ, core extracted | met |
+| ready_recover_ramp | <= 1000 | 2.393 | ns | ramp, slow, core extracted | met |
 | dead_tank_ready | <= 0 | 0.0 | ns | deadtank, typ, core extracted | met |
 | dead_tank_ready_mismatch | <= 0 | 0.0 | ns | deadtank, typ sample 1, core extracted | met |
 <!-- results:end -->
@@ -122,10 +120,10 @@ model, fitted on that corner's own transistor runs, as lines.
 ![Tuning curves](tuning.png)
 
 The plot is written by `make plots` (scripts/plot_data.tcl and scripts/plots/tuning.gp) from the tuning-gain
-record of 2026-12-25 (`make kvco-record`, doc/kvco-record.md), made before the settled wake's bias changes and not
-run again on them. The band's margins on the extracted core are 30.5 MHz at the bottom (2.36948 GHz at fast, 85 C,
-VCTRL 1.1 V) and 25.4 MHz at the top (2.50887 GHz at slow, -20 C, VCTRL 0.1 V), from the tune bench in the run of
-section 4.
+record of 2026-12-26 (`make kvco-record`, doc/kvco-record.md) on the circuit of section 4. The band's margins on
+the extracted core are 31.8 MHz at the bottom (2.36825 GHz at fast, 85 C, VCTRL 1.1 V) and 22.5 MHz at the top
+(2.50597 GHz at slow, -20 C, VCTRL 0.1 V), from the tune bench in the run of section 4, whose fixed 8 ps
+trapezoidal steps read about 0.11 % under a 1 ps step.
 
 ## 6. Phase noise
 
@@ -155,18 +153,25 @@ table below.
 | 6 | EN falls | READY and BIAS_OK fall one gate later; BIAS_EN falls two kit delay cells later, so the amplitude is still full when READY falls |
 
 READY therefore rises only once the slow bias nodes are at their running levels. In the run of section 4 READY
-rises 292.9 to 432.7 ns after EN, and the frequency over the 20 periods after READY is within -0.71 to -1.38 MHz of
+rises 292.9 to 432.7 ns after EN, and the frequency over the 20 periods after READY is within -1.00 to -1.71 MHz of
 a settled reference at the same corner and control voltage (the wake bench's f_err_at_ready_mhz). The wake bench
-also reads each slow node at READY against its source's settled level, weighted by the frequency's sensitivity to
-it (f_drift_est_mhz): 1.02 to 2.93 MHz, over the 2 MHz aimed at in four of its seven runs, so that figure is not yet
-a row and stands in signoff/pending. The waveform of the wake bench at the typical corner is plotted below.
+also reads each slow node at READY against its source's level in the reference, weighted by the frequency's
+sensitivity to it (f_drift_est_mhz): 1.07 to 2.95 MHz, over the 2 MHz aimed at in two of its seven runs, so that
+figure is not yet a row and stands in signoff/pending. The waveform of the wake bench at the typical corner is plotted below.
 
 ![Wake from power-down](wake.png)
 
 The plot is written by `make plots` (scripts/plots/wake.gp) from the wake bench at typ in the run of section 4.
-The long-wake record (`make long-wake`) follows the frequency and the slow nodes from READY to 2.5 us at each
-corner against the same settled reference; `make plots` draws its typical run (scripts/plots/longwake.gp). It has
-not been run to its end on this circuit (signoff/pending, long_wake_record), so this section has no such plot yet.
+The long-wake record (`make long-wake`, doc/long-wake-record.md) follows the frequency and the slow nodes from
+READY to 2.5 us at each corner against a settled reference of the same kind. In its run of 2026-12-26 on this
+circuit the frequency stays within 0.44 to 0.72 MHz of the reference from READY to 2.5 us at typ, slow and fast,
+and moves by 0.15 MHz/us from 1.5 us, one step of the reading's resolution. That reference is released as the wake
+is, so what settles after release over the large bias resistors is in neither (signoff/pending, long_wake_drift).
+The typical run is plotted below.
+
+![Frequency after READY](long_wake.png)
+
+The plot is written by `make plots` (scripts/plots/longwake.gp) from the long-wake record's typical run.
 
 ## 8. Verilog-A model
 
@@ -250,15 +255,17 @@ chapter 3. The changes for 1.2 V sg13_lv devices and their reasons are listed in
 
 ## 12. Open items
 
-Every row of the specification measured in the run of section 4 is met except the stretch goal of phase noise;
-startup_margin_mismatch was not measured there and met in the gm bench's run after the mend (2.71839 at worst). The items
-that stay open are listed in signoff/pending with their reasons and best figures, and CI prints that list:
+Every row of the specification measured in the run of section 4 is met except the stretch goal of phase noise.
+The items that stay open are listed in signoff/pending with their reasons and best figures, and CI prints that
+list:
 
-- the stretch phase noise of -116 dBc/Hz at typ (-114.37 dBc/Hz);
-- at two crossings of the passives against transistors the band misses an edge by 1.4 and 15.6 MHz
-  (doc/crossings.md, not run again on the settled wake's bias), and the top margin of 25.4 MHz is under the 30 MHz
-  aimed at;
-- the wake bench's estimate of the drift still to come after READY (f_drift_est_mhz) is over 2 MHz at four of its
-  seven runs, at most 2.93 MHz (fast, 85 C), while the frequency at READY is within 1.4 MHz of the settled one;
-- the whole CI run takes 58.8 to 66.7 minutes on 8 cores against the 30 minutes aimed at, and the model bench is over its
-  CPU budget.
+- the stretch phase noise of -116 dBc/Hz at typ (-114.53 dBc/Hz);
+- at two crossings of the passives against transistors the band misses an edge (doc/crossings.md), and the top
+  margin of 22.5 MHz is under the 30 MHz aimed at;
+- the wake bench's estimate of the drift still to come after READY (f_drift_est_mhz) is over 2 MHz at two of its
+  seven runs, at most 2.95 MHz (fast, 85 C), and the settled reference that judges the drift is released as the
+  wake is;
+- READY does not hold once given: it chatters near the end of a supply ramp and after a short enable-low pulse,
+  with the amplitude above 400 mV;
+- a wake run and an enable-pulse run with a 300 ns pulse cost more than the 150 CPU s a run aimed at, while the
+  whole CI run is within its 12,000 CPU s (doc/cpu-times.md).
