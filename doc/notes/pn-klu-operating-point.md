@@ -17,4 +17,4 @@ The bench keeps the default solver. 6 % was not worth a sign-off that can stop a
 
 `signoff sim signoff/maize_tank.toml pn --corner slow --out /tmp/pn_work/after/slow` with `.options klu` in
 pn::bench_circuit (the op deck's log holds the failure); the reference deck of the slow run with and without the
-option, by hand.
+option, run by ngspice alone.
