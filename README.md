@@ -76,12 +76,13 @@ it is not yet a row (signoff/pending, wake_drift). The wake bench reads the freq
 under a 1 ps step, and the tune bench on 8 ps trapezoidal steps, about 0.11 % under it (doc/cpu-times.md, section
 3, compares every row with the run before).
 
-The band's margins on the extracted core: the lowest frequency at VCTRL 1.1 V is 2.36948 GHz (fast, 85 C), 30.5 MHz
-under 2.400 GHz; the highest at 0.1 V is 2.50887 GHz (slow, -20 C), 25.4 MHz over 2.4835 GHz, short of the 30 MHz
-aimed at. At two crossings of passives against transistors, run outside CI by `make crossings`, the band misses an
-edge: its bottom by 1.4 MHz (ss, 1.14 V, -20 C, res and cap bcs) and its top by 15.6 MHz (ff, 1.26 V, 85 C, res and
-cap wcs); every other row holds at every crossing (doc/crossings.md, signoff/pending). The crossings were run
-before the settled wake's bias changes and not run again on them.
+The band's margins on the extracted core: the lowest frequency at VCTRL 1.1 V is 2.36825 GHz (fast, 85 C), 31.8 MHz
+under 2.400 GHz; the highest at 0.1 V is 2.50597 GHz (slow, -20 C), 22.5 MHz over 2.4835 GHz, short of the 30 MHz
+aimed at. At the crossings of passives against transistors, run outside CI by `make crossings` on the same circuit
+(2026-12-26), the band misses its top by 16.8 MHz at ff, 1.26 V, 85 C with res and cap wcs, and its bottom at ss,
+1.14 V, -20 C with res and cap bcs lies 1.8 MHz inside 2.400 GHz only by the tune bench's numerics, so that edge
+counts as missed too; the detector's falling trip reads 418 mV there, under the 420 mV aimed at; every other row
+holds at every crossing (doc/crossings.md, signoff/pending).
 
 <!-- results:begin -->
 | row | limit | worst | unit | run (bench, corner, netlist) | status |

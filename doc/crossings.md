@@ -37,8 +37,8 @@ The benches and the rows that judge them are given in the next table. Every bloc
 
 `make crossings` builds the netlists and the extracted core, writes build/crossings/crossings.toml, a copy of the
 sign-off configuration with the six crossings added as corners, and runs each case through `signoff sim` with its
-scratch output under build/crossings/runs (the run recorded below kept it under /tmp/crossings_work). The core is simulated from its extraction wherever the configuration
-names one, as in sign-off. At most two simulations run at once. The pn bench starts four ngspice runs of its own,
+scratch output under build/crossings/runs. The core is simulated from its extraction wherever the configuration
+names one, as in sign-off. At most two simulations run at once. The pn bench starts two ngspice runs of its own,
 so it is held to one CPU. The status of each row is the one that signoff printed for it, and rows that the
 specification sets at other corners only (power and function_typ at typical, the power-down current at ff and
 85 C, the stretch phase noise at typical) are marked as outside the row's corners. `tclsh scripts/crossings.tcl
@@ -50,77 +50,82 @@ without its unit prefix and leaves the row unmeasured, so the copy's pd bench li
 ## 3. Results
 
 <!-- crossings:begin -->
-The table below is the output of `make crossings`, run on 2026-12-25 at commit f697f1f. Each case is one `signoff sim build/crossings/crossings.toml BENCH --corner CROSSING --at temp=T --samples 0 -j 1`, vco_core is simulated from its extraction and the other blocks from their schematics (signoff labels such a figure schematic), and the whole run took 50 CPU minutes.
+The table below is the output of `make crossings`, run on 2026-12-26 at commit d679a22. Each case is one `signoff sim build/crossings/crossings.toml BENCH --corner CROSSING --at temp=T --samples 0 -j 1`, vco_core is simulated from its extraction and the other blocks from their schematics (signoff labels such a figure schematic), and the whole run took 19 CPU minutes.
 
 | crossing | bench | row (figure) | limit | value | status |
 |---|---|---|---|---|---|
-| ss, 1.14 V, 85 C, res and cap wcs | pn | phase_noise (pn.pn_1mhz_dbc) | at most -110 | -116.85 dBc/Hz | met |
-| ss, 1.14 V, 85 C, res and cap wcs | pn | phase_noise_stretch (pn.pn_1mhz_dbc) | at most -116 | -116.85 dBc/Hz | met, outside the row's corners |
-| ff, 1.14 V, 85 C, res and cap bcs | wake | power (wake.p_mw) | at most 7.5 | 6.82505 mW | met, outside the row's corners |
-| ff, 1.14 V, 85 C, res and cap bcs | wake | ready_time (wake.t_ready_ns) | at most 1000 | 195.383 ns | met |
-| ff, 1.14 V, 85 C, res and cap bcs | wake | ready_amplitude (wake.amp_at_ready_mv) | at least 400 | 852.771 mV | met |
-| ff, 1.14 V, 85 C, res and cap bcs | wake | ready_release (wake.amp_at_release_mv) | at least 400 | 864.868 mV | met |
-| ff, 1.14 V, 85 C, res and cap bcs | wake | function_typ (wake.f_ghz) | at least 2.4, at most 2.4835 | 2.46113 GHz | met, outside the row's corners |
-| ff, 1.14 V, 85 C, res and cap bcs | wake | function (wake.amp_mv) | at least 400 | 864.863 mV | met |
-| ss, 1.14 V, 85 C, res and cap wcs | tune | tuning_low (tune.f_lo_ghz) | at most 2.4 | 2.33885 GHz | met |
-| ss, 1.14 V, 85 C, res and cap wcs | tune | tuning_high (tune.f_hi_ghz) | at least 2.4835 | 2.51326 GHz | met |
-| ff, 1.14 V, 85 C, res and cap bcs | tune | tuning_low (tune.f_lo_ghz) | at most 2.4 | 2.36373 GHz | met |
-| ff, 1.14 V, 85 C, res and cap bcs | tune | tuning_high (tune.f_hi_ghz) | at least 2.4835 | 2.53646 GHz | met |
-| ff, 1.26 V, -20 C, res and cap bcs | tune | tuning_low (tune.f_lo_ghz) | at most 2.4 | 2.36134 GHz | met |
-| ff, 1.26 V, -20 C, res and cap bcs | tune | tuning_high (tune.f_hi_ghz) | at least 2.4835 | 2.53536 GHz | met |
-| ss, 1.14 V, -20 C, res and cap typ | tune | tuning_low (tune.f_lo_ghz) | at most 2.4 | 2.36388 GHz | met |
-| ss, 1.14 V, -20 C, res and cap typ | tune | tuning_high (tune.f_hi_ghz) | at least 2.4835 | 2.54639 GHz | met |
-| ss, 1.14 V, -20 C, res and cap bcs | tune | tuning_low (tune.f_lo_ghz) | at most 2.4 | 2.40137 GHz | missed |
-| ss, 1.14 V, -20 C, res and cap bcs | tune | tuning_high (tune.f_hi_ghz) | at least 2.4835 | 2.58523 GHz | met |
-| ff, 1.26 V, 85 C, res and cap wcs | tune | tuning_low (tune.f_lo_ghz) | at most 2.4 | 2.30083 GHz | met |
-| ff, 1.26 V, 85 C, res and cap wcs | tune | tuning_high (tune.f_hi_ghz) | at least 2.4835 | 2.46791 GHz | missed |
-| ss, 1.14 V, 85 C, res and cap wcs | gm | startup_margin (gm.ratio) | at least 2 | 2.78118 | met |
-| ff, 1.14 V, 85 C, res and cap bcs | gm | startup_margin (gm.ratio) | at least 2 | 2.79897 | met |
-| ff, 1.26 V, -20 C, res and cap bcs | gm | startup_margin (gm.ratio) | at least 2 | 3.18755 | met |
-| ss, 1.14 V, -20 C, res and cap typ | gm | startup_margin (gm.ratio) | at least 2 | 3.16449 | met |
-| ss, 1.14 V, -20 C, res and cap bcs | gm | startup_margin (gm.ratio) | at least 2 | 3.17661 | met |
-| ff, 1.26 V, 85 C, res and cap wcs | gm | startup_margin (gm.ratio) | at least 2 | 2.84063 | met |
-| ss, 1.14 V, 85 C, res and cap wcs | det | ready_threshold (det.ready_low_mv) | at least 400 | 545.313 mV | met |
-| ff, 1.14 V, 85 C, res and cap bcs | det | ready_threshold (det.ready_low_mv) | at least 400 | 517.243 mV | met |
-| ff, 1.26 V, -20 C, res and cap bcs | det | ready_threshold (det.ready_low_mv) | at least 400 | 492.335 mV | met |
-| ss, 1.14 V, -20 C, res and cap typ | det | ready_threshold (det.ready_low_mv) | at least 400 | 455.495 mV | met |
-| ss, 1.14 V, -20 C, res and cap bcs | det | ready_threshold (det.ready_low_mv) | at least 400 | 431.053 mV | met |
-| ff, 1.26 V, 85 C, res and cap wcs | det | ready_threshold (det.ready_low_mv) | at least 400 | 602.391 mV | met |
-| ss, 1.14 V, 85 C, res and cap wcs | pd | powerdown_current (pd.i_vdd_ua) | at most 2 | 0.0251178 uA | met, outside the row's corners |
-| ff, 1.14 V, 85 C, res and cap bcs | pd | powerdown_current (pd.i_vdd_ua) | at most 2 | 0.824584 uA | met |
-| ff, 1.26 V, -20 C, res and cap bcs | pd | powerdown_current (pd.i_vdd_ua) | at most 2 | 0.0146749 uA | met, outside the row's corners |
-| ss, 1.14 V, -20 C, res and cap typ | pd | powerdown_current (pd.i_vdd_ua) | at most 2 | 0.00033644 uA | met, outside the row's corners |
-| ss, 1.14 V, -20 C, res and cap bcs | pd | powerdown_current (pd.i_vdd_ua) | at most 2 | 0.000336444 uA | met, outside the row's corners |
-| ff, 1.26 V, 85 C, res and cap wcs | pd | powerdown_current (pd.i_vdd_ua) | at most 2 | 0.895769 uA | met |
+| ss, 1.14 V, 85 C, res and cap wcs | pn | phase_noise (pn.pn_1mhz_dbc) | at most -110 | -116.46 dBc/Hz | met |
+| ss, 1.14 V, 85 C, res and cap wcs | pn | phase_noise_stretch (pn.pn_1mhz_dbc) | at most -116 | -116.46 dBc/Hz | met, outside the row's corners |
+| ff, 1.14 V, 85 C, res and cap bcs | wake | power (wake.p_mw) | at most 7.5 | 6.64276 mW | met, outside the row's corners |
+| ff, 1.14 V, 85 C, res and cap bcs | wake | ready_time (wake.t_ready_ns) | at most 1000 | 278.019 ns | met |
+| ff, 1.14 V, 85 C, res and cap bcs | wake | ready_amplitude (wake.amp_at_ready_mv) | at least 400 | 787.468 mV | met |
+| ff, 1.14 V, 85 C, res and cap bcs | wake | ready_release (wake.amp_at_release_mv) | at least 400 | 789.821 mV | met |
+| ff, 1.14 V, 85 C, res and cap bcs | wake | function_typ (wake.f_ghz) | at least 2.4, at most 2.4835 | 2.42142 GHz | met, outside the row's corners |
+| ff, 1.14 V, 85 C, res and cap bcs | wake | function (wake.amp_mv) | at least 400 | 791.676 mV | met |
+| ss, 1.14 V, 85 C, res and cap wcs | tune | tuning_low (tune.f_lo_ghz) | at most 2.4 | 2.33482 GHz | met |
+| ss, 1.14 V, 85 C, res and cap wcs | tune | tuning_high (tune.f_hi_ghz) | at least 2.4835 | 2.50793 GHz | met |
+| ff, 1.14 V, 85 C, res and cap bcs | tune | tuning_low (tune.f_lo_ghz) | at most 2.4 | 2.36149 GHz | met |
+| ff, 1.14 V, 85 C, res and cap bcs | tune | tuning_high (tune.f_hi_ghz) | at least 2.4835 | 2.53344 GHz | met |
+| ff, 1.26 V, -20 C, res and cap bcs | tune | tuning_low (tune.f_lo_ghz) | at most 2.4 | 2.36028 GHz | met |
+| ff, 1.26 V, -20 C, res and cap bcs | tune | tuning_high (tune.f_hi_ghz) | at least 2.4835 | 2.53463 GHz | met |
+| ss, 1.14 V, -20 C, res and cap typ | tune | tuning_low (tune.f_lo_ghz) | at most 2.4 | 2.36047 GHz | met |
+| ss, 1.14 V, -20 C, res and cap typ | tune | tuning_high (tune.f_hi_ghz) | at least 2.4835 | 2.54165 GHz | met |
+| ss, 1.14 V, -20 C, res and cap bcs | tune | tuning_low (tune.f_lo_ghz) | at most 2.4 | 2.39819 GHz | met |
+| ss, 1.14 V, -20 C, res and cap bcs | tune | tuning_high (tune.f_hi_ghz) | at least 2.4835 | 2.58067 GHz | met |
+| ff, 1.26 V, 85 C, res and cap wcs | tune | tuning_low (tune.f_lo_ghz) | at most 2.4 | 2.29902 GHz | met |
+| ff, 1.26 V, 85 C, res and cap wcs | tune | tuning_high (tune.f_hi_ghz) | at least 2.4835 | 2.46671 GHz | missed |
+| ss, 1.14 V, 85 C, res and cap wcs | gm | startup_margin (gm.ratio) | at least 2 | 2.73213 | met |
+| ff, 1.14 V, 85 C, res and cap bcs | gm | startup_margin (gm.ratio) | at least 2 | 2.75359 | met |
+| ff, 1.26 V, -20 C, res and cap bcs | gm | startup_margin (gm.ratio) | at least 2 | 3.13915 | met |
+| ss, 1.14 V, -20 C, res and cap typ | gm | startup_margin (gm.ratio) | at least 2 | 3.11004 | met |
+| ss, 1.14 V, -20 C, res and cap bcs | gm | startup_margin (gm.ratio) | at least 2 | 3.11947 | met |
+| ff, 1.26 V, 85 C, res and cap wcs | gm | startup_margin (gm.ratio) | at least 2 | 2.78382 | met |
+| ss, 1.14 V, 85 C, res and cap wcs | det | ready_threshold (det.ready_low_mv) | at least 400 | 520.169 mV | met |
+| ff, 1.14 V, 85 C, res and cap bcs | det | ready_threshold (det.ready_low_mv) | at least 400 | 487.72 mV | met |
+| ff, 1.26 V, -20 C, res and cap bcs | det | ready_threshold (det.ready_low_mv) | at least 400 | 458.987 mV | met |
+| ss, 1.14 V, -20 C, res and cap typ | det | ready_threshold (det.ready_low_mv) | at least 400 | 449.703 mV | met |
+| ss, 1.14 V, -20 C, res and cap bcs | det | ready_threshold (det.ready_low_mv) | at least 400 | 417.99 mV | met |
+| ff, 1.26 V, 85 C, res and cap wcs | det | ready_threshold (det.ready_low_mv) | at least 400 | 554.847 mV | met |
+| ss, 1.14 V, 85 C, res and cap wcs | pd | powerdown_current (pd.i_vdd_ua) | at most 2 | 0.0316773 uA | met, outside the row's corners |
+| ff, 1.14 V, 85 C, res and cap bcs | pd | powerdown_current (pd.i_vdd_ua) | at most 2 | 0.899711 uA | met |
+| ff, 1.26 V, -20 C, res and cap bcs | pd | powerdown_current (pd.i_vdd_ua) | at most 2 | 0.0172678 uA | met, outside the row's corners |
+| ss, 1.14 V, -20 C, res and cap typ | pd | powerdown_current (pd.i_vdd_ua) | at most 2 | 0.00048683 uA | met, outside the row's corners |
+| ss, 1.14 V, -20 C, res and cap bcs | pd | powerdown_current (pd.i_vdd_ua) | at most 2 | 0.000486832 uA | met, outside the row's corners |
+| ff, 1.26 V, 85 C, res and cap wcs | pd | powerdown_current (pd.i_vdd_ua) | at most 2 | 0.974525 uA | met |
 <!-- crossings:end -->
 
 ## 4. Findings
 
-Every block works at every crossing, and every row is met there but two tuning edges at the passive crossings:
+Every block works at every crossing, and every row is met there but one tuning edge at a passive crossing:
 
-- ss, 1.14 V, -20 C with res and cap bcs: the band runs from 2.40137 to 2.58523 GHz, so its bottom misses
-  2.400 GHz by 1.4 MHz.
-- ff, 1.26 V, 85 C with res and cap wcs: the band runs from 2.30083 to 2.46791 GHz, so its top misses 2.4835 GHz
-  by 15.6 MHz.
+- ff, 1.26 V, 85 C with res and cap wcs: the band runs from 2.29902 to 2.46671 GHz, so its top misses 2.4835 GHz
+  by 16.8 MHz.
 
-The passives move the band about as far as process and temperature do: at ss, 1.14 V, -20 C the top is 2.546 GHz
-with typical passives and 2.585 GHz with bcs, against 2.511 GHz with the slow corner's own wcs; at ff, 85 C the top
-is 2.536 GHz at 1.14 V with bcs and 2.468 GHz at 1.26 V with wcs. Each band is 167 to 184 MHz wide, twice the 83.5
+At ss, 1.14 V, -20 C with res and cap bcs the band's bottom now reads 2.39819 GHz, 1.8 MHz inside 2.400 GHz, where
+the run of 2026-12-25 read 2.40137 GHz, 1.4 MHz outside. That is the tune bench's numerics, not the circuit: its
+fixed 8 ps trapezoidal steps read about 0.11 % under a 1 ps step against 0.04 % before (tune-point CPU note), 1.7 MHz
+at 2.4 GHz. The edge is within the bench's stated accuracy of either side and is counted as missed.
+
+The passives move the band about as far as process and temperature do: at ss, 1.14 V, -20 C the top is 2.542 GHz
+with typical passives and 2.581 GHz with bcs, against 2.506 GHz with the slow corner's own wcs; at ff, 85 C the top
+is 2.533 GHz at 1.14 V with bcs and 2.467 GHz at 1.26 V with wcs. Each band is 167 to 184 MHz wide, twice the 83.5
 MHz needed, so no shift of the band meets both crossings: one would have to move it down and the other up. The
 band must widen by about 17 MHz plus a margin (a larger varactor range), or take the switched cap_cmim coarse
 bank that a later release adds. This stands in signoff/pending (crossing_tuning_passives).
 
 Start-up margin, the detector threshold, the power-down current and the wake rows hold at every crossing. The
-smallest start-up ratio is 2.78 at slow_hot, the lowest ready threshold 431 mV at slow_best_passives, and the
-largest power-down current 0.90 uA at fast_worst_passives. At fast_low_supply the wake bench reads READY at 195 ns
-and 2.461 GHz at VCTRL 0.6 V. The phase-noise estimate at slow_hot is -116.85 dBc/Hz.
+smallest start-up ratio is 2.73 at slow_hot and the largest power-down current 0.97 uA at fast_worst_passives. The
+lowest ready threshold is 418.0 mV at slow_best_passives (431 mV in the run before), over the 400 mV row but under
+the 420 mV that hazard R5 aims the falling trip at; the det bench's shorter steps may read a trip one 3.5 % step
+late, lower for a falling trip (det-staircase lag note), and it stands in signoff/pending (det_trip_crossing). At
+fast_low_supply the wake bench reads READY at 278 ns and 2.421 GHz at VCTRL 0.6 V. The phase-noise estimate at
+slow_hot is -116.46 dBc/Hz.
 
 Every case ran through the sign-off command, the passive crossings through the configuration under build/, so no
 case stands in for one that the command could not run.
 
 ## 5. State of this record
 
-The table was run on the core of this release (16 varactor units a side, CT at 10 um, equal units written with
-m), the same core as the clean-clone CI run of 2026-12-25. The run before it, at commit 57f0024 before CT was
-trimmed, had the whole band low at every crossing, and its pn case failed on the shorted dummies (mended since,
-test roles-dummies).
+The table was run on the circuit of the clean-clone CI run of 2026-12-26 (commit d679a22), with the benches of that
+run. `make crossings` took 1,160 CPU s in all, 1,060 s of it in the simulator (`tclsh scripts/cputime.tcl
+build/crossings/runs`), against 2 CPU hours.
