@@ -261,7 +261,8 @@ list:
 
 - the stretch phase noise of -116 dBc/Hz at typ (-114.53 dBc/Hz);
 - at two crossings of the passives against transistors the band misses an edge (doc/crossings.md), and the top
-  margin of 22.5 MHz is under the 30 MHz aimed at;
+  margin of 22.5 MHz is under the 30 MHz aimed at; at one of them the detector's falling trip reads 418 mV, under
+  the 420 mV aimed at;
 - the wake bench's estimate of the drift still to come after READY (f_drift_est_mhz) is over 2 MHz at two of its
   seven runs, at most 2.95 MHz (fast, 85 C), and the settled reference that judges the drift is released as the
   wake is;
