@@ -274,6 +274,14 @@ proc pn::write_file {path text} {
     close $handle
 }
 
+proc pn::read_text {path} {
+    if {![file exists $path]} { error "$path is missing" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # ==============================================================================
 # Running ngspice
 # ==============================================================================
@@ -320,9 +328,7 @@ proc pn::finished {channel folder} {
 # and a run that fails there reports the abort as well.
 proc pn::log_clean {path} {
     if {![file exists $path]} { return 0 }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path]
     foreach pattern {
         {simulation(s) aborted} {Simulation interrupted due to error}
         {Timestep too small} {Error on line} {could not find a valid modelname}
@@ -374,10 +380,7 @@ proc pn::op_deck {context folder} {
 
 # Levels from an op deck's log; a net missing or not a number fails
 proc pn::op_levels {path nets} {
-    if {![file exists $path]} { error "$path is missing" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path]
     set levels [dict create]
     foreach {line net value} [regexp -all -inline -line {^op_level (\S+) (\S+)\s*$} $text] {
         if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
@@ -933,10 +936,7 @@ proc pn::noise_rows {folder count} {
 }
 
 proc pn::parse_noise_log {path count} {
-    if {![file exists $path]} { error "$path is missing" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path]
     set rows [dict create]
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
@@ -1021,9 +1021,7 @@ proc pn::tank_deck {context folder} {
 
 # Ratio of the rppd noise at the offset to 4kT/R
 proc pn::rppd_ratio {folder temperature} {
-    set handle [open [file join $folder run.log]]
-    set text [read $handle]
-    close $handle
+    set text [read_text [file join $folder run.log]]
     if {![regexp -line {^rppd_ohm\s+(\S+)} $text -> resistance] || ![string is double -strict $resistance]} {
         error "$folder: no rppd resistance"
     }
@@ -1093,9 +1091,7 @@ proc pn::slow_deck {context means groups folder noisy_filter} {
 
 # Levels of the wake logic's outputs printed by a slow deck (logic_levels line)
 proc pn::logic_levels {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path]
     if {![regexp -line {^logic_levels (.*)$} $text -> fields]} { error "$path: no logic_levels line" }
     set levels [dict create]
     foreach field [regexp -all -inline {\S+} $fields] {
