@@ -9,7 +9,9 @@
 # between the results markers of FILE. signoff labels a run "schematic" when
 # any block in it is; where the configuration's bench holds the drawn core
 # (its cells name vco_core, or its deck or a deck it includes from the project
-# instantiates vco_osc), the label says that the core is extracted.
+# instantiates vco_osc), the label says that the core is extracted. Where a
+# bench's name does not say the condition it runs, the run column names it
+# after the bench (bench_conditions).
 
 source [file join [file dirname [info script]] measure.tcl]
 package require csv
@@ -96,6 +98,14 @@ proc read_values {path} {
     return $values
 }
 
+# ---- conditions that a bench's name does not say ----
+# The ramp bench powers the whole circuit up with EN already high, over the
+# 1 us supply ramp of benches/ramp.sp; the READY rows it judges hold for that
+# ramp, not for any ramp.
+set bench_conditions {
+    ramp {1 us supply ramp with EN high}
+}
+
 # Distance inside the limits: negative where a limit is missed
 proc margin {row value} {
     set margins {}
@@ -136,10 +146,14 @@ lappend lines "|---|---|---|---|---|---|"
 foreach row $rows {
     set name [dict get $row name]
     set bench [lindex [split [dict get $row figure] .] 0]
+    set run $bench
+    if {[dict exists $bench_conditions $bench]} {
+        append run ", [dict get $bench_conditions $bench]"
+    }
     set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
     set stretch [expr {[dict exists $row stretch] && [dict get $row stretch] eq "true"}]
     if {![dict exists $values $name]} {
-        lappend lines "| $name | [limit_text $row] | | $unit | $bench | not measured |"
+        lappend lines "| $name | [limit_text $row] | | $unit | $run | not measured |"
         continue
     }
     set pairs {}
@@ -154,7 +168,7 @@ foreach row $rows {
     }
     set status [expr {$least >= 0 ? "met" : "missed"}]
     if {$stretch} { set status "$status (stretch)" }
-    lappend lines "| $name | [limit_text $row] | $value | $unit | $bench, $where, $netlist | $status |"
+    lappend lines "| $name | [limit_text $row] | $value | $unit | $run, $where, $netlist | $status |"
 }
 set table [join $lines \n]
 

@@ -39,6 +39,13 @@ foreach values {results_values.csv results_values_reversed.csv} {
     } -result 1
 }
 
+test ramp-condition {the ramp bench's run names its supply ramp with EN high} -body {
+    lassign [table results_values.csv] code output
+    list $code [string match "*| ramp, 1 us supply ramp with EN high, typ, schematic | met |" \
+        [line_of $output ready_guard_ramp]] [string match "*| wake, typ temp=85, schematic |*" \
+        [line_of $output power]]
+} -result {0 1 1}
+
 test not-measured {a row with no value is said to be not measured} -body {
     lassign [table results_values.csv] code output
     string match "*not measured |" [line_of $output pushing]

@@ -1,4 +1,5 @@
-# Rows for results.test: one bounded above, one below, one both ways.
+# Rows for results.test: one bounded above, one below, one both ways, and one
+# of the ramp bench, whose run column names its supply ramp.
 [[spec]]
 name = "power"
 figure = "wake.p_mw"
@@ -23,3 +24,9 @@ name = "pushing"
 figure = "push.mhz_per_v"
 max = 100
 stretch = true
+
+[[spec]]
+name = "ready_guard_ramp"
+figure = "ramp.bad_ns"
+max = 0
+unit = "ns"

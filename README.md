@@ -114,8 +114,8 @@ holds at every crossing (doc/crossings.md, signoff/pending).
 | ready_recover_pulse | <= 1000 | 53.474 | ns | enpulse, slow, core extracted | met |
 | ready_guard_pulse_long | <= 0 | 0.0 | ns | enpulse_long, typ, core extracted | met |
 | ready_recover_pulse_long | <= 1000 | 434.618 | ns | enpulse_long, slow, core extracted | met |
-| ready_guard_ramp | <= 0 | 0.0 | ns | ramp, typ, core extracted | met |
-| ready_recover_ramp | <= 1000 | 2.393 | ns | ramp, slow, core extracted | met |
+| ready_guard_ramp | <= 0 | 0.0 | ns | ramp, 1 us supply ramp with EN high, typ, core extracted | met |
+| ready_recover_ramp | <= 1000 | 2.393 | ns | ramp, 1 us supply ramp with EN high, slow, core extracted | met |
 | dead_tank_ready | <= 0 | 0.0 | ns | deadtank, typ, core extracted | met |
 | dead_tank_ready_mismatch | <= 0 | 0.0 | ns | deadtank, typ sample 1, core extracted | met |
 <!-- results:end -->
@@ -129,7 +129,7 @@ The IP has one supply. IREF flows in power-down too and is not counted in the su
 | VDD, VSS | supply | 1.14 to 1.26 V |
 | IREF | input | 100 uA reference current sourced into an NMOS diode |
 | VCTRL | input | control voltage, 0.1 to 1.1 V through the loop filter; varactor wells only, no DC load |
-| EN | input | CMOS enable, high to run |
+| EN | input | CMOS enable, high to run; held low at power-up until VDD is within its range |
 | TANKP, TANKN | inout | tank inductor, 2.5 nH with Q of 10 at 2.44 GHz |
 | OUTP, OUTN | output | buffered differential output into the divider input stage |
 | READY | output | CMOS flag, high while the buffered amplitude is valid; low in power-down |

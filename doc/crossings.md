@@ -109,9 +109,12 @@ at 2.4 GHz. The edge is within the bench's stated accuracy of either side and is
 The passives move the band about as far as process and temperature do: at ss, 1.14 V, -20 C the top is 2.542 GHz
 with typical passives and 2.581 GHz with bcs, against 2.506 GHz with the slow corner's own wcs; at ff, 85 C the top
 is 2.533 GHz at 1.14 V with bcs and 2.467 GHz at 1.26 V with wcs. Each band is 167 to 184 MHz wide, twice the 83.5
-MHz needed, so no shift of the band meets both crossings: one would have to move it down and the other up. The
-band must widen by about 17 MHz plus a margin (a larger varactor range), or take the switched cap_cmim coarse
-bank that a later release adds. This stands in signoff/pending (crossing_tuning_passives).
+MHz needed, so no shift of the band meets both crossings: one would have to move it down and the other up.
+`make crossings` runs ss devices with bcs passives only at -20 C and ff devices with wcs passives only at 85 C,
+but the band misses its top with wcs passives on ff devices and its bottom with bcs passives on ss devices, at
+both temperature ends; the bottom misses by more at 85 C than at -20 C. The band must widen by more than 17 MHz
+plus a margin (a larger varactor range), or take the switched cap_cmim coarse bank that a later release adds.
+This stands in signoff/pending (crossing_tuning_passives).
 
 Start-up margin, the detector threshold, the power-down current and the wake rows hold at every crossing. The
 smallest start-up ratio is 2.73 at slow_hot and the largest power-down current 0.97 uA at fast_worst_passives. The

@@ -44,7 +44,7 @@ The IP has one supply. IREF flows in power-down too and is not counted in the su
 | VDD, VSS | supply | 1.14 to 1.26 V |
 | IREF | input | 100 uA reference current sourced into an NMOS diode |
 | VCTRL | input | control voltage, 0.1 to 1.1 V through the loop filter; varactor wells only, no DC load |
-| EN | input | CMOS enable, high to run |
+| EN | input | CMOS enable, high to run; held low at power-up until VDD is within its range |
 | TANKP, TANKN | inout | tank inductor, 2.5 nH with Q of 10 at 2.44 GHz |
 | OUTP, OUTN | output | buffered differential output into the divider input stage |
 | READY | output | CMOS flag, high while the buffered amplitude is valid; low in power-down |
@@ -63,6 +63,7 @@ The rows of section 4 are judged over the conditions below, and the benches atta
 | tank | 2.5 nH in series with 3.83 ohm (Q of 10 at 2.44 GHz) |
 | output load | the clock pairs of a CML divide-by-2 (about 40 fF a side with wiring) and the detector |
 | enable | driven by a kit buffer; READY drives a kit cell input |
+| power-up | EN low until VDD is within its range. With EN high while the supply rises, the READY rows hold for the ramp bench's 1 us supply ramp; with a 10 ns ramp READY rises with no oscillation. |
 
 ## 4. Electrical characteristics
 
@@ -106,8 +107,8 @@ the model in ngspice (logic) and the stock OpenROAD flow (flow); signoff labels 
 | ready_recover_pulse | <= 1000 | 53.474 | ns | enpulse, slow, core extracted | met |
 | ready_guard_pulse_long | <= 0 | 0.0 | ns | enpulse_long, typ, core extracted | met |
 | ready_recover_pulse_long | <= 1000 | 434.618 | ns | enpulse_long, slow, core extracted | met |
-| ready_guard_ramp | <= 0 | 0.0 | ns | ramp, typ, core extracted | met |
-| ready_recover_ramp | <= 1000 | 2.393 | ns | ramp, slow, core extracted | met |
+| ready_guard_ramp | <= 0 | 0.0 | ns | ramp, 1 us supply ramp with EN high, typ, core extracted | met |
+| ready_recover_ramp | <= 1000 | 2.393 | ns | ramp, 1 us supply ramp with EN high, slow, core extracted | met |
 | dead_tank_ready | <= 0 | 0.0 | ns | deadtank, typ, core extracted | met |
 | dead_tank_ready_mismatch | <= 0 | 0.0 | ns | deadtank, typ sample 1, core extracted | met |
 <!-- results:end -->
@@ -260,9 +261,10 @@ The items that stay open are listed in signoff/pending with their reasons and be
 list:
 
 - the stretch phase noise of -116 dBc/Hz at typ (-114.53 dBc/Hz);
-- at two crossings of the passives against transistors the band misses an edge (doc/crossings.md), and the top
-  margin of 22.5 MHz is under the 30 MHz aimed at; at one of them the detector's falling trip reads 418 mV, under
-  the 420 mV aimed at;
+- at the crossings of the passives against transistors, the band misses its top with wcs passives on ff devices
+  and its bottom with bcs passives on ss devices, at both temperature ends; the bottom misses by more at 85 C than
+  at -20 C (doc/crossings.md); the top margin of 22.5 MHz is under the 30 MHz aimed at; with bcs passives on ss
+  devices at -20 C the detector's falling trip reads 418 mV, under the 420 mV aimed at;
 - the wake bench's estimate of the drift still to come after READY (f_drift_est_mhz) is over 2 MHz at two of its
   seven runs, at most 2.95 MHz (fast, 85 C), and the settled reference that judges the drift is released as the
   wake is;
